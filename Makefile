@@ -1,0 +1,62 @@
+SHELL := /bin/bash
+.DEFAULT_GOAL := startup
+
+CONFIG   := signoff/xo16m.toml
+CORNER   ?= tt
+TEMP     ?=
+VDD      ?=
+BENCHES  ?= negres steady jitter bias_start squarer_start
+VENV     := build/venv
+PYTHON   := $(VENV)/bin/python
+
+
+# process to the corner of the same process and its resistor and capacitor skew
+corner_name = $(if $(filter tt,$(CORNER)),tt,$(if $(filter ss,$(CORNER)),ss_cold,$(if $(filter ff,$(CORNER)),ff_cold,$(CORNER))))
+at_list = $(strip $(if $(VDD),vdd=$(VDD))$(if $(and $(VDD),$(TEMP)),$(comma))$(if $(TEMP),temp=$(TEMP)))
+comma := ,
+
+.PHONY: all rtl venv sim startup test layout lvs pex model datasheet clean
+
+all: rtl
+
+rtl: build/rtl/clkready.vvp
+
+build/rtl/clkready.vvp: rtl/clkready.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+$(PYTHON): requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	@touch $@
+
+venv: $(PYTHON)
+
+sim: rtl
+	@for bench in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner $(corner_name) $(if $(at_list),--at $(at_list)) || exit 1; \
+	done
+
+startup: rtl $(PYTHON)
+	signoff sim $(CONFIG) startup --corner tt
+	$(PYTHON) tools/plot_startup.py build/signoff/xo16m.sim.startup/spec/startup/tt/startup.txt doc/startup.png
+
+test: rtl $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+layout lvs pex:
+	@echo "make $@: the drawn core (layout/xo_core.tcl) is not built yet; see signoff/pending" >&2; exit 1
+
+model:
+	@echo "make model: the behavioural model (model/xo16m_model.sv) is not built yet; see signoff/pending" >&2; exit 1
+
+datasheet:
+	@echo "make datasheet: the datasheet generator is not built yet; see signoff/pending" >&2; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,34 @@
+"""Figures of the supply bench: swing at 1.62, 1.8 and 1.98 V, from supply_*.txt."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import wave  # noqa: E402
+
+SUPPLIES = ("1.62", "1.8", "1.98")
+WINDOW = 2e-6
+
+
+def deviation_pct(swings):
+    """Largest distance of the two supply ends from the 1.8 V swing, in percent of it."""
+    nominal = swings["1.8"]
+    if nominal <= 0:
+        raise wave.WaveError("no swing at 1.8 V")
+    return 100.0 * max(abs(swings[end] - nominal) for end in ("1.62", "1.98")) / nominal
+
+
+def run():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    swings = {}
+    for supply in SUPPLIES:
+        columns = wave.read_wrdata(os.path.join(folder, f"supply_{supply}.txt"))
+        time = wave.column(columns, "time")
+        t_late, xi_late = wave.window(time, wave.column(columns, "v(xi)"), time[-1] - WINDOW)
+        swings[supply] = wave.swing(t_late, xi_late)
+        wave.emit(f"swing_{supply.replace('.', 'v')}_mv", 1e3 * swings[supply])
+    wave.emit("deviation_pct", deviation_pct(swings))
+
+
+if __name__ == "__main__":
+    wave.main(run)

@@ -1,0 +1,40 @@
+xo16m power-up with the enable tied to the supply
+.include spice/xo16m.spice
+
+.param ikick=2n
+.param tramp=20u
+
+VDD vdd 0 pwl(0 0 {tramp} {vdd})
+X1 xi xo vdd clksq agood bgood vdd 0 xo16m
+Cclk clksq 0 100f
+Cagood agood 0 5f
+
+* scaled crystal
+Rm xi m1 60
+Lm m1 m2 198u
+Cm m2 xo 500f
+C0 xi xo 2p
+Ikick m2 m1 pwl(0 {ikick} 100n {ikick} 101n 0)
+
+* clock-ready qualifier, the rtl in icarus
+Abridge_in [clksq bgood agood] [clksq_d bgood_d agood_d] to_logic
+.model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
+Aqualifier [clksq_d bgood_d agood_d] [clk_d ready_d] null qualifier
+.model qualifier d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/clkready.vvp"] delay=100p
+Abridge_out [clk_d ready_d] [clk ready] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+Cclk_out clk 0 100f
+Cready ready 0 10f
+
+.tran 0.5n 140u 0 0.5n
+.save v(xi) v(agood) v(bgood) v(clksq) v(clk) v(ready) v(vdd)
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata power_ramp.txt v(xi) v(agood) v(bgood) v(clksq) v(clk) v(ready) v(vdd)
+.endc
+.end

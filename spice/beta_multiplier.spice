@@ -1,0 +1,93 @@
+.subckt beta_multiplier EN IREF IBSQ BGOOD VDD VSS
+
+* reference pair
+* 2.5 ua/um at l = 0.5, same device and density as the core transconductor
+xmref vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* k = 4, four separate copies of the reference device
+xmdeg1 vbp vbn src VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdeg2 vbp vbn src VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdeg3 vbp vbn src VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdeg4 vbp vbn src VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* about 12.8 kohm, sets 5 ua at tt and gm of the reference near 1/r
+xrdeg src VSS VSS sky130_fd_pr__res_high_po w=1 l=39
+
+* pmos mirror
+* lvt keeps vsg under 0.85 v at ss_cold, l = 4 for output resistance
+xmpdiode vbp vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpref vbn vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 1:1 outputs, 5 ua each
+xmpiref IREF vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpibsq IBSQ vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* enable
+xmeninvp enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmeninvn enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmoffp vbp EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoffn vbn enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* start-up
+* the pull-up is a static level, not an edge detector, so a 1 ms ramp with en tied high still
+* starts the loop. four l = 20 devices in series keep it under 250 na once the loop runs.
+xmsupull1 pull1 enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsupull2 pull2 enb pull1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsupull3 pull3 enb pull2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsupull4 kick enb pull3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* sinks about 10x the pull-up once vbn is up
+xmsudet kick vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pushes current through both diodes while kick is high
+xmsuinj vbp kick vbn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsuoff kick enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bias good sense
+* compared against a weak pull-up rather than a pull-down, so coupling from a fast supply
+* ramp pushes senseb towards not ready
+* quarter copy of the reference
+xmsense senseb vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 0.15 to 0.5 ua, trips near a quarter of the reference
+xmsensepull1 pullb VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsensepull2 senseb VSS pullb VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* holds senseb at the supply on a fast ramp, where the weak pull-up lags
+xcsense senseb VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* schmitt trigger
+xmstp1 stp senseb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmstp2 sto senseb stp VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmstp3 stp sto VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmstn1 stn senseb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmstn2 sto senseb stn VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmstn3 stn sto VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* and with en
+xmnandp1 nando sto VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnandp2 nando EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnandn1 nando sto nandm VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnandn2 nandm EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbgoodp BGOOD nando VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbgoodn BGOOD nando VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire loads
+* wire load estimate
+Cwire_vbp vbp VSS 8f
+* wire load estimate
+Cwire_vbn vbn VSS 5f
+* wire load estimate
+Cwire_src src VSS 3f
+* wire load estimate
+Cwire_kick kick VSS 2f
+* wire load estimate
+Cwire_enb enb VSS 3f
+* wire load estimate
+Cwire_senseb senseb VSS 2f
+* wire load estimate
+Cwire_sto sto VSS 2f
+* wire load estimate
+Cwire_nando nando VSS 2f
+* wire load estimate, bottom plate of csense (20% of 200 ff)
+Cwire_csense VDD VSS 40f
+* wire load estimate
+Cwire_iref IREF VSS 10f
+* wire load estimate
+Cwire_ibsq IBSQ VSS 10f
+* wire load estimate
+Cwire_bgood BGOOD VSS 3f
+.ends beta_multiplier

@@ -1,0 +1,4 @@
+.subckt xo_core XI XO EN IREF AGOOD VDD VSS
+Xcore XI XO VBP IREF VDD VSS pierce_core
+Xregulator XI EN IREF AGOOD VBP VDD VSS vittoz_regulator
+.ends
