@@ -21,9 +21,9 @@ all: rtl
 
 rtl: build/rtl/clkready.vvp
 
-build/rtl/clkready.vvp: rtl/clkready.sv
+build/rtl/clkready.vvp: rtl/clkready.sv tb/clkready_cosim.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s clkready_cosim -o $@ $^
 
 $(PYTHON): requirements.txt
 	python3 -m venv $(VENV)

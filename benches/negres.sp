@@ -20,8 +20,8 @@ Itest xo xi dc 0 ac 1
 set num_threads=1
 run
 let z = v(xi) - v(xo)
-let rneg_ohm = -real(z[0])
-let xneg_ohm = imag(z[0])
+let rneg_ohm = -real(z)
+let xneg_ohm = imag(z)
 echo "rneg_ohm = $&rneg_ohm"
 echo "xneg_ohm = $&xneg_ohm"
 op

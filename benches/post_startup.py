@@ -77,7 +77,7 @@ def figures(columns, start_signal, start_fraction=0.5):
 
 def run():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    name, start_signal = sys.argv[1], sys.argv[2]
+    name, start_signal = sys.argv[1], f"v({sys.argv[2]})"
     fraction = float(sys.argv[3]) if len(sys.argv) > 3 else 0.5
     columns = wave.read_wrdata(os.path.join(folder, name))
     for key, value in figures(columns, start_signal, fraction).items():

@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it, working cases through it by hand. A second reading of the plan and the specification added the cases R2-1 to R2-3. Each finding below that held is closed by a fix in the circuit, the logic or a bench, and by the run that shows it. Findings still open stand in the pending list of the sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - A gate bias resistor from XO to XI forces equal DC levels, and the gate's DC level falls by about 0.26 V as the swing grows, so the drain leaves saturation at the conduction peak and the swing is set by clipping.
+     - Serious
+     - The bias resistor is fed from a low-current source follower of XO (an nfet_01v8_lvt in weak inversion, with a 50 ns low-pass at its gate), which holds DC(XO) about 0.45 V above DC(XI).
+     - ``steady`` prints ``xo_margin_mv`` at every corner, held to at least 50 mV by the project row ``xo_margin``.
+   * - DR-2
+     - A 20 uA steady core current cannot hold any allowed swing, because the crystal takes 12 to 15 uW at 300 mV.
+     - Serious
+     - The core is budgeted at about 55 uA typical. The regulator finds the current that the swing needs.
+     - ``steady`` prints ``idd_core_ua`` beside ``idd_ua`` at every corner.
+   * - DR-3
+     - AGOOD taken from the ratio of steady to start-up current may never assert at hot corners or with a lossier crystal.
+     - Serious
+     - AGOOD compares the mean current of a copy of the peak detector, on the same gate node, with a mirrored reference current, through a Schmitt trigger with a switched hysteresis current.
+     - ``startup`` prints ``agood_edges`` (project row, exactly 1) and ``agood_at_pct``, the swing at the AGOOD edge as a share of the final swing.
+   * - DR-4
+     - A detector filter or coupling time constant of microseconds acts late against the scaled crystal's envelope, so the swing overshoots and AGOOD can fall and restart the count.
+     - Serious
+     - The detector coupling is 46 ns, the VBP low-pass 50 ns and the bias diode node is held by 0.5 pF.
+     - ``startup`` prints ``overshoot_pct`` and ``agood_edges``, and ``steady`` holds ``ripple_pct`` to 2%.
+   * - DR-5
+     - With a feedback resistor around the first squarer stage, its input DC level equals the mean of its output, so the duty cycle follows the trip point (36% at tt).
+     - Serious
+     - The first stage's input is biased through a large resistor from a replica of that stage with its input tied to its output, fed by the same IBSQ.
+     - ``duty`` and ``duty_mismatch`` rows at every corner and over 16 samples.
+   * - DR-6
+     - The clock-gate latch has no reset, and the squarer output can freeze high or mid-rail when disabled, so CLK can stay high with READY low.
+     - Serious
+     - The latch of the clock gate is cleared by the synchronised reset, and BGOOD low clamps the squarer's first stage so that CLKSQ rests low.
+     - The reset test of the qualifier in Icarus with CLKSQ at 0, 1 and X is not built yet (pending ``logic_reset``). ``startup`` shows CLKSQ and CLK low before EN.
+   * - DR-7
+     - With EN tied high or rising with the supply there is no reset, so READY can wake at 1 and pass start-up runts.
+     - Serious
+     - The beta-multiplier gives BGOOD, high only with EN high and its current established, through a Schmitt trigger, and BGOOD is the qualifier's asynchronous reset.
+     - ``power_ramp``, a 20 us supply ramp with EN tied to VDD, held by the project rows ``power_ramp_ready`` and ``power_ramp_glitch``.
+   * - DR-8
+     - The clock-ready budget on the scaled crystal was shorter than the 1024-cycle count.
+     - Minor
+     - Budget of 85 us against the 100 us row. The gate bias RC is 2.7 us, and ``startup`` runs to 120 us.
+     - ``main_tt`` and ``main``.
+   * - DR-9
+     - The drive level at 500 mV is 30 to 39 uW with the C0 share, not 20 uW.
+     - Minor
+     - The datasheet quotes the drive level against the crystal's rating.
+     - Datasheet, not built yet.
+   * - DR-10
+     - The temperature coefficient of res_high_po and the drift of n gm R lower the worst start-up gm by about 10%.
+     - Minor
+     - None needed. The worst negative resistance over corners is above 450 ohm.
+     - ``negres`` at every corner.
+   * - DR-11
+     - DC(XO) falls by about 0.3 V near the end of growth and skews the duty cycle through the squarer's coupling for a few microseconds.
+     - Minor
+     - None needed. It costs only count time.
+     - ``startup``.
+   * - R2-1
+     - A beta-multiplier that never starts passes ``bias_start``, because leakage already settles IREF to its own final value.
+     - Serious
+     - ``bias_start`` prints a start time only when, after each ramp, BGOOD is high and the final IREF lies within 10% of a copy of the circuit started from a forced operating point.
+     - ``bias_start`` and the planted fault ``bm_startup_gate_to_source``.
+   * - R2-2
+     - An AGOOD that is stuck high or trips far too early passes every row, because ``ready_us`` only gets shorter.
+     - Serious
+     - ``startup`` gives no ``ready_us`` unless AGOOD starts low, rises at 75 to 95% of the final XI swing, and at least 1024 CLKSQ cycles separate that rise from the first CLK edge.
+     - ``main_tt`` and ``main``, and the tests of the start-up measurement.
+   * - R2-3
+     - Mismatch can put the AGOOD threshold above the regulated swing at -20 C, so the count never starts while the swing is legal.
+     - Serious
+     - ``steady`` starts the envelope below the AGOOD release level and reports ``agood_ok``, which is 1 only when AGOOD rises once and stays high.
+     - The project rows ``agood_steady`` at every corner and ``agood_steady_mismatch`` over 16 samples.

@@ -1,0 +1,55 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was designed, with its cause and the fix that is now in the circuit.
+
+Pierce core
+-----------
+
+Follower peak-detected XO
+   The XO swing, and the AC current of the gate bias resistor, turned the 1 uA follower off on every cycle, so the level shift collapsed and XO bottomed near 0 V at a 450 mV swing. The follower gate is now fed through a 100 kohm and 0.5 pF low-pass, its source has 1 pF to ground, and its sink is 2 uA.
+
+Follower source capacitor too large
+   With 5 pF on the follower source the follower slewed at 0.4 V/us when the core current dropped, and the DC level of XO wandered by about 0.5 V in a slow limit cycle (5 to 11% ripple). The capacitor is now 1 pF.
+
+Bias diode narrower than the source fingers
+   A 2 um PMOS diode against 5 um source fingers shifted the threshold, so the core got 180 uA instead of 250 uA and the source went into triode at ss_cold. The diode is now one 5 um finger of the source's 100.
+
+Amplitude regulator
+-------------------
+
+Amplitude loop limit cycle
+   The first loop rang with 11 to 18% envelope ripple. The detector's attenuation (about 0.45) gave too much gain, the poles at VBP (0.1 us) and at the diode node (1 pF) were slow, and an 80 kohm coupling resistor passed the fall of DC(XI) into the detector gate. The attenuation is now about 1/3, VBP has a 50 ns low-pass, the diode node 0.5 pF, and the coupling resistor is 20 kohm.
+
+Detector rest current stole the start-up bias
+   At zero swing the detector's rest current is subtracted from Ib, so the start-up current was 125 uA and Rneg 352 ohm at ss_hot. Ib was raised to 4.25 uA, which gives 542 ohm there.
+
+AGOOD chattered at its threshold
+   The detector pulses ripple the comparator node by about 0.2 V peak-to-peak, which gave three AGOOD edges at tt and a 29 ns glitch at ff_hot on a slow amplitude ramp. A Schmitt trigger behind a 50 ns RC now follows the node.
+
+AGOOD never rose at ss_cold
+   The set level was within 10% of the regulated detector current, and the rising trip of a strong Schmitt trigger lay above what the comparator node reached at 1.62 V and -20 C. The Schmitt feedback is now weak (L = 1 um) and the set current 2.75 uA, checked at ss_cold with 16 mismatch samples.
+
+A separate AGOOD attenuator made the loop ring
+   Giving the AGOOD detector its own 1 pF coupling from XI, for a steeper threshold, made the amplitude loop ring with 3.6 to 6% ripple. The cause was not found, and the AGOOD detector shares the regulating detector's gate again.
+
+Beta-multiplier
+---------------
+
+Long NMOS at the slow corner
+   nfet_01v8 at W 0.42 um and L 20 um returns NaN at ss in the kit's continuous models, so the operating point failed. Long NMOS devices are now 0.5 um wide.
+
+No headroom at ss_cold
+   A pfet_01v8 mirror (W 8 um, L 2 um) needed 1.24 V of Vsg at tt. The mirror is now pfet_01v8_lvt, W 16 um and L 4 um.
+
+BGOOD pulsed high on a fast ramp
+   The first sense node was pulled down by long NMOS devices gated by VDD, and their gate capacitance coupled it up to 0.65 VDD during a 1 us ramp with no reference current, so the Schmitt trigger flipped. The polarity is reversed (an NMOS copy of the reference against a weak pull-up) and a 200 fF MIM from the sense node to VDD holds it at the supply while the pull-up lags.
+
+Netlists and benches
+--------------------
+
+Comment after an element line
+   ngspice refuses a ``*`` comment at the end of an element line. Reasons stand on their own line above the device, or behind ``$``.
+
+Measures in a batch deck
+   ``.meas`` results are not vectors in the ``.control`` section of a batch run, and ``.control`` has no ``and``. Measurements are made with ``meas`` inside ``.control`` and conditions are multiplied.
