@@ -12,10 +12,9 @@ PYTHON   := $(VENV)/bin/python
 
 # process to the corner of the same process and its resistor and capacitor skew
 corner_name = $(if $(filter tt,$(CORNER)),tt,$(if $(filter ss,$(CORNER)),ss_cold,$(if $(filter ff,$(CORNER)),ff_cold,$(CORNER))))
-at_list = $(strip $(if $(VDD),vdd=$(VDD))$(if $(and $(VDD),$(TEMP)),$(comma))$(if $(TEMP),temp=$(TEMP)))
-comma := ,
+at_list = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all rtl venv sim startup test layout lvs pex model datasheet clean
+.PHONY: all rtl venv sim crossings startup test layout lvs pex model datasheet clean
 
 all: rtl
 
@@ -33,13 +32,15 @@ $(PYTHON): requirements.txt
 venv: $(PYTHON)
 
 sim: rtl
-	@for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner $(corner_name) $(if $(at_list),--at $(at_list)) || exit 1; \
-	done
+	signoff sim $(CONFIG) $(BENCHES) --corner $(corner_name) $(at_list) --samples 0 --out build/sim
+
+crossings: rtl
+	signoff sim benches/crossings.toml negres steady bias_start jitter squarer_start \
+	  --corner ff_hot_low,ss_cold_passive_low,ff_hot_passive_high --samples 0 --out build/crossings
 
 startup: rtl $(PYTHON)
-	signoff sim $(CONFIG) startup --corner tt
-	$(PYTHON) tools/plot_startup.py build/signoff/xo16m.sim.startup/spec/startup/tt/startup.txt doc/startup.png
+	signoff sim $(CONFIG) startup --corner tt --out build/startup
+	$(PYTHON) tools/plot_startup.py build/startup/spec/startup/tt/startup.txt doc/startup.png
 
 test: rtl $(PYTHON)
 	$(PYTHON) -m pytest -q tests

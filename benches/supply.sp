@@ -25,12 +25,20 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-foreach supply 1.62 1.8 1.98
-  alter VDD dc=$supply
-  alter VEN dc=$supply
-  run
-  wrdata supply_$supply.txt v(xi) v(vdd)
-  destroy all
-end
+alter VDD dc=1.62
+alter VEN dc=1.62
+run
+wrdata supply_1.62.txt v(xi) v(vdd)
+destroy all
+alter VDD dc=1.8
+alter VEN dc=1.8
+run
+wrdata supply_1.8.txt v(xi) v(vdd)
+destroy all
+alter VDD dc=1.98
+alter VEN dc=1.98
+run
+wrdata supply_1.98.txt v(xi) v(vdd)
+destroy all
 .endc
 .end

@@ -33,6 +33,9 @@ AGOOD never rose at ss_cold
 A separate AGOOD attenuator made the loop ring
    Giving the AGOOD detector its own 1 pF coupling from XI, for a steeper threshold, made the amplitude loop ring with 3.6 to 6% ripple. The cause was not found, and the AGOOD detector shares the regulating detector's gate again.
 
+AGOOD rose too late at ss_cold
+   In the whole-circuit start-up at ss_cold, AGOOD rose when the XI envelope had reached 97.6% of its final swing, so the start-up bench refused the run. The set level was 2.75 uA against a regulated detector current that is lowest there, and the comparator's slow swing near its threshold adds several percent during growth. Cutting the release sink from 2.5 to 2 uA brought ss_cold to 88.9% but let AGOOD rise at 68% at ff_hot and sit high at the operating point at ff_hot and 1.62 V, where the rest current of the copy detector came within reach of the threshold. The release sink is now 2.25 uA (set level 2.5 uA), which gives 94.4% at ss_cold and 80.5% at ff_hot, and AGOOD low at rest at ff_hot and 1.62 V. The margin at ss_cold is thin.
+
 Beta-multiplier
 ---------------
 
@@ -45,6 +48,18 @@ No headroom at ss_cold
 BGOOD pulsed high on a fast ramp
    The first sense node was pulled down by long NMOS devices gated by VDD, and their gate capacitance coupled it up to 0.65 VDD during a 1 us ramp with no reference current, so the Schmitt trigger flipped. The polarity is reversed (an NMOS copy of the reference against a weak pull-up) and a 200 fF MIM from the sense node to VDD holds it at the supply while the pull-up lags.
 
+Squarer
+-------
+
+First stage too noisy
+   The first cut gave an estimated 45 ps of added jitter. Its gain of about 130 at the trip point amplified the low-frequency noise of the input and of the stage itself onto an edge that was slew-limited at 0.37 V/ns. A short PMOS input now sets the gain near 30, ten input units share the current, the NMOS inputs are 1 um long against flicker noise, and the bias mirrors have low gm, which gives 6.9 ps at tt.
+
+Current sources left triode at the trip point
+   With L = 0.15 um or LVT inputs, the trip-point current exceeded what the mirrors could give, so head and tail saturated and their noise, and the replica's, reached the input (12 ps, and 600 ps with LVT inputs). The stage now has 15 source units for 10 input units, so the sources stay in triode at every corner.
+
+Replica scaled by width
+   A replica made of narrower devices fell into another model bin and did not match the stage's trip point, so the stage output sat near a rail with a gain of 4. The replica is built from the same unit devices as the stage and scaled by count.
+
 Netlists and benches
 --------------------
 
@@ -53,3 +68,10 @@ Comment after an element line
 
 Measures in a batch deck
    ``.meas`` results are not vectors in the ``.control`` section of a batch run, and ``.control`` has no ``and``. Measurements are made with ``meas`` inside ``.control`` and conditions are multiplied.
+
+Qualifier flip-flops stayed unknown in the cosimulation
+   The ngspice bridge sets the qualifier's inputs at time zero before Icarus' always blocks wait on them, so a BGOOD that is low from the start gave no negedge, the reset never acted, and CLK came out unknown. The cosimulation wrapper gives the reset input a 1 ps high pulse at time zero, which turns the low level into an event as a level-sensitive clear is in silicon. The RTL is unchanged.
+
+Parentheses in a post command
+   A post command with ``v(en)`` as an argument failed in the shell that runs it. The scripts now take the bare node name.
+

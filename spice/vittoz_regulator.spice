@@ -10,7 +10,7 @@ XMoffbp VBP EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 p
 XMref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=40 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38 $ 20 fingers for 5 uA
 XMib P IREF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=34 nf=17 ad=5.22 as=5.22 pd=41.22 ps=41.22 $ 4.25 uA, 250 uA in the core after the detector's rest current
 XMir VR IREF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ 2 uA, the ratio to ib sets the swing
-XMith C IREF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=20 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ 2.5 uA, release level
+XMith C IREF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=18 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9 $ 2.25 uA release, 2.5 uA set with the hysteresis sink, so agood rises before 95% of the swing at ss_cold and stays low at rest at ff_hot
 XMihys H IREF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.25 uA more while agood is low, set level
 
 * core bias

@@ -1,0 +1,85 @@
+# xo16m
+
+xo16m is a 16 MHz Pierce crystal oscillator with Vittoz amplitude regulation for SKY130, the reference clock of a wearable medical SoC that feeds a biopotential ADC and a BLE radio. A single NMOS transconductor drives the crystal from a PMOS current source. At power-up the source carries a large start-up current, so the crystal sees about 500 ohm or more of negative resistance at every corner. A peak detector on XI then steals bias from the source until the crystal's loss is just replaced, which holds the swing near 300 mV whatever the corner or supply. A squarer turns XO into a clock, and a qualifier releases that clock 1024 cycles after the regulator reports a good amplitude.
+
+It runs from one supply of 1.62 to 1.98 V on 1.8 V devices, from -20 to 85 C.
+
+```
+                          VDD
+                           |
+  EN ---------+-----> beta_multiplier --------------- IBSQ ---------+
+              |         |        |                                  |
+              |        IREF    BGOOD ----------------------------+  |
+              |         v                                        |  v
+              +---> xo_core = pierce_core + vittoz_regulator     | squarer --> CLKSQ (100 fF)
+                        |  XI          XO |    AGOOD             |  ^            |
+                       C1 ---[crystal]--- C2 ---+------ XO ------|--+            |
+                       VSS               VSS    |                v               v
+                                                +---------> clkready <-----------+
+                                                              |     |
+                                                             CLK  READY
+```
+
+C1 and C2 are 16 pF each of `cap_mim_m3_1`, outside `xo_core`, which is the cell that will be drawn.
+
+## Blocks
+
+| Block | File | Function |
+|---|---|---|
+| pierce_core | spice/pierce_core.spice | NMOS transconductor (W 100 um, L 0.5 um) with a PMOS source of 100 fingers, and a gate bias resistor fed from a low-current follower of XO, so that the drain stays saturated at the conduction peak |
+| vittoz_regulator | spice/vittoz_regulator.spice | Mirrors IREF into the start-up bias, detects the XI amplitude with a weak-inversion PMOS through a capacitive attenuator, steals bias from the core source as the amplitude grows, and raises AGOOD through a Schmitt trigger with switched hysteresis |
+| xo_core | spice/xo_core.spice | pierce_core and vittoz_regulator |
+| beta_multiplier | spice/beta_multiplier.spice | Constant-gm reference (K = 4, res_high_po) with a static start-up branch, EN, IREF and IBSQ of about 5 uA, and BGOOD through a Schmitt trigger |
+| squarer | spice/squarer.spice | 2 pF coupling from XO, a first inverter limited by IBSQ whose input is biased through 1 Mohm from a replica of itself, a second inverter and a buffer into 100 fF. BGOOD low clamps CLKSQ low |
+| xo16m | spice/xo16m.spice | The top: xo_core, C1, C2, beta_multiplier and squarer |
+| clkready | rtl/clkready.sv | Reset synchroniser on BGOOD, AGOOD synchroniser, 1024-cycle count restarted by any drop of AGOOD, latch clock gate cleared by the reset, sticky READY |
+
+The netlists are written by hand, with the reason for each size beside its device. The exception is the squarer, whose repeated unit devices were typed out by a throwaway sweep script and then edited by hand.
+
+## Ports
+
+| Pin | Direction | Description |
+|---|---|---|
+| XI, XO | analog | Crystal terminals (transconductor gate and drain) |
+| VDD, VSS | supply | 1.62 to 1.98 V, ground |
+| EN | input | Enable, active high. Low turns every bias off, clamps CLKSQ low and holds the qualifier in reset |
+| CLKSQ | output | Squarer output, ungated, 100 fF |
+| AGOOD | output | Amplitude good |
+| BGOOD | output | Bias good, the qualifier's asynchronous reset |
+| CLK | output | Qualified clock, low until READY |
+| READY | output | Set after 1024 CLKSQ cycles with AGOOD high, cleared only by BGOOD low |
+
+## Results
+
+RESULTS_TABLE
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), besides ngspice 45 with its `d_cosim` Icarus bridge, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. `make test` runs the project's own tests and then `signoff run` on each configuration in `signoff/`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, each row with its reason, and `make test` prints that list.
+
+## Use
+
+The main job, a whole-circuit start-up at the typical corner with the qualifier, which writes `doc/startup.png`:
+
+    make startup
+
+The tests, which set up their Python environment on a fresh machine and end with the sign-off verdict:
+
+    make test
+
+Other targets: `make sim CORNER=ss TEMP=-20 VDD=1.62` runs the block benches at that process and condition, and `make layout lvs pex`, `make model` and `make datasheet` say what is not built yet and exit non-zero.
+
+## Benches
+
+| Bench | Circuit | Figures |
+|---|---|---|
+| negres | xo16m, motional arm removed, C0 kept, AC current between XI and XO | rneg_ohm, the operating point |
+| steady | xo16m with the scaled crystal, started below the AGOOD release level | swing_mv, idd_ua, idd_core_ua, duty_pct, rise_ns, fall_ns, ripple_pct, xo_margin_mv, agood_ok |
+| jitter | squarer fed at 300 mV through the XO node's impedance | jitter_ps, an estimate from .noise |
+| bias_start | beta_multiplier with its loads, supply ramps of 1 us and 1 ms | start_us |
+| squarer_start | squarer from power-up | settle_us, duty_pct, rise_ns, fall_ns |
+| startup | xo16m and clkready (Icarus through d_cosim), scaled crystal at 1 uV, EN rising | ready_us, agood_edges, agood_at_pct, overshoot_pct |
+| power_ramp | as startup, with EN tied to VDD and a 20 us supply ramp | ready_us, clk_edges_before_ready |
+| supply | steady at 1.62, 1.8 and 1.98 V | deviation_pct |
+
+The scaled crystal divides Lm by 100 and multiplies Cm by 100, which keeps the series frequency, Rm and the amplitude equilibrium but makes the envelope 100 times faster. Its inductor carries its initial current from a bench source that holds it through the operating point and lets go with a 1 ns edge. The figures of `steady`, `startup`, `power_ramp` and `supply` are computed from the waveforms by `benches/wave.py`, which has its own tests in `tests/`.
