@@ -51,7 +51,34 @@ The netlists are written by hand, with the reason for each size beside its devic
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one whole `signoff run signoff/xo16m.toml`, made by `.ci/run` on a clean clone of commit 324689c on this machine (22.6 minutes on 8 cores). Every figure is from the schematic, with junction areas and estimated wire loads, since the core is not drawn yet. Worst means the worst over the five corners (tt, ss_hot and ss_cold at 1.62 V with high passives, ff_cold and ff_hot at 1.98 V with low passives) or over 16 fixed-seed mismatch samples at tt.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Negative resistance at 16 MHz, start-up bias | at least 300 ohm | 498.8 ohm | ss_cold | met |
+| Peak swing at XI | 200 to 500 mV | 246.6 to 388.7 mV | ss_cold, ff_hot | met |
+| Peak swing at XI, mismatch | 200 to 500 mV | 300.6 to 328.2 mV | tt samples | met |
+| Supply current at 1.8 V and 27 C | at most 250 uA | 119.6 uA | ff | met |
+| Duty cycle at CLKSQ | 45 to 55% | 48.3% | ss_cold | met |
+| Duty cycle, mismatch | 45 to 55% | 47.6% | tt sample 6 | met |
+| CLKSQ rise and fall, 20 to 80%, 100 fF | at most 1 ns | 0.34 ns, 0.31 ns | ss_cold, ss_hot | met |
+| Envelope ripple in steady state | at most 2% | 0.097% | ff_cold | met |
+| Added squarer jitter (estimate from .noise) | at most 10 ps | 9.34 ps | ff_hot | met |
+| Beta-multiplier start-up | at most 20 us | 1.67 us | ss_cold | met |
+| Squarer self-bias settling | at most 20 us | 15.8 us | ss_hot | met |
+| Clock-ready, scaled crystal, tt | at most 100 us | 71.3 us | tt | met |
+| Clock-ready, scaled crystal | at most 100 us | 79.1 us | ss_cold | met |
+| Clock-ready, real crystal (model) | at most 4 ms | | | not built |
+| Model against transistors, swing | at most 10% | | | not built |
+| Qualifier bench, reset test, slack and routing | 0 failures, 0 unknowns, no negative slack, 0 violations | | | not built |
+| Current at ff_cold and 1.8 V (stretch) | at most 80 uA | 103.6 uA | ff_cold | missed |
+| Swing at 1.62 and 1.98 V against 1.8 V (stretch) | at most 15% | 1.5% | ss_cold | met |
+
+The project's own rows in the same run: the least drain margin of the transconductor is 75.6 mV (ff_hot, at least 50), AGOOD rises exactly once from below its release level and stays high at every corner and in every mismatch sample, the supply ramp with EN tied high reaches READY in at most 76.6 us with no CLK edge before it, and AGOOD rises once during start-up. The rows that are not built stand in `signoff/pending`, each with its reason. The stretch current is missed mainly in the squarer, which draws about 40 uA at ff_cold and 1.98 V in its own bench because its first stage conducts through near its trip point.
+
+![Start-up at tt](doc/startup.png)
+
+The plot shows XI, AGOOD and CLK of the `startup` bench at tt from the same run, drawn by `tools/plot_startup.py`. AGOOD rises when the XI envelope is at 88% of its final swing, and CLK starts 1027 CLKSQ cycles later. Over the five corners AGOOD rises at 80.5% (ff_hot) to 94.4% (ss_cold) of the final swing, so the margin to the 95% bound of the start-up bench is thin at ss_cold.
 
 ## Sign-off
 
