@@ -1,7 +1,7 @@
 Crossings of the ranges
 =======================
 
-The signed-off corners pair slow devices with high resistors and capacitors and a 1.62 V supply, and fast devices with low passives and 1.98 V. The crossings below are the other ends that the ranges allow. Each block's shortest bench was run once at each crossing on the schematic with ``make crossings`` (the corners are in ``benches/crossings.toml``), outside CI. The steady runs were repeated after the last change to the AGOOD set level, and the other benches do not depend on it.
+The signed-off corners pair slow devices with high resistors and capacitors and a 1.62 V supply, and fast devices with low passives and 1.98 V. The crossings below are the other ends that the ranges allow. Each block's shortest bench was run once at each crossing on the schematic, outside CI, by ``signoff sim`` on ``benches/crossings.toml``, which holds these corners. ``make crossings`` runs the same benches in one command, and was itself not run. The steady runs were repeated after the last change to the AGOOD set level, and the other benches do not depend on it.
 
 .. list-table::
    :header-rows: 1
