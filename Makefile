@@ -42,7 +42,7 @@ startup: rtl $(PYTHON)
 	signoff sim $(CONFIG) startup --corner tt --out build/startup
 	$(PYTHON) tools/plot_startup.py build/startup/spec/startup/tt/startup.txt doc/startup.png
 
-test: rtl $(PYTHON)
+test: rtl layout $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -50,8 +50,19 @@ test: rtl $(PYTHON)
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-layout lvs pex:
-	@echo "make $@: the drawn core (layout/xo_core.tcl) is not built yet; see signoff/pending" >&2; exit 1
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/xo_core.gds build/layout/xo_core.lef
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/xo_core.tcl \
+	  </dev/null >build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s build/layout/xo_core.gds && test -s build/layout/xo_core.lef || \
+	  { tail -20 build/layout/magic.log; echo "make layout: Magic wrote no GDS or LEF, see build/layout/magic.log" >&2; exit 1; }
+
+lvs: layout
+	signoff run signoff/xo_core.toml --only lvs
+
+pex: layout
+	signoff extract signoff/xo_core.toml xo_core
 
 model:
 	@echo "make model: the behavioural model (model/xo16m_model.sv) is not built yet; see signoff/pending" >&2; exit 1

@@ -11,7 +11,17 @@ AGOOD_LOW, AGOOD_HIGH = 0.75, 0.95
 COUNT = 1024
 
 
-def figures(columns, start_signal, start_fraction=0.5):
+def drain_margins(columns, t_start):
+    """Least v(xo) minus the transconductor's saturation voltage over the run from
+    t_start, and over the final window."""
+    time = wave.column(columns, "time")
+    margin = [v - d for v, d in zip(wave.column(columns, "v(xo)"), wave.column(columns, "vdsat"))]
+    _, run = wave.window(time, margin, t_start)
+    _, late = wave.window(time, margin, time[-1] - FINAL_WINDOW)
+    return {"xo_margin_growth_mv": 1e3 * min(run), "xo_margin_mv": 1e3 * min(late)}
+
+
+def figures(columns, start_signal, start_fraction=0.5, margin=False):
     """The clock starts when start_signal (v(en), or v(vdd) for a supply ramp) rises
     through start_fraction of the final supply."""
     time = wave.column(columns, "time")
@@ -46,6 +56,8 @@ def figures(columns, start_signal, start_fraction=0.5):
         "final_swing_mv": 1e3 * final,
         "clk_edges_before_ready": sum(1 for t in gated_rises if t < t_ready),
     }
+    if margin:
+        result.update(drain_margins(columns, t_start))
 
     problems = []
     t_agood = agood_rises[0] if agood_rises else None
@@ -79,8 +91,9 @@ def run():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     name, start_signal = sys.argv[1], f"v({sys.argv[2]})"
     fraction = float(sys.argv[3]) if len(sys.argv) > 3 else 0.5
+    margin = "--margin" in sys.argv[4:]
     columns = wave.read_wrdata(os.path.join(folder, name))
-    for key, value in figures(columns, start_signal, fraction).items():
+    for key, value in figures(columns, start_signal, fraction, margin).items():
         wave.emit(key, value)
 
 

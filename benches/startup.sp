@@ -19,6 +19,11 @@ Cm m2 xo 500f
 C0 xi xo 2p
 Ikick m2 m1 pwl(0 {ikick} {ten} {ikick} {ten+1n} 0)
 
+* transconductor replica for the drain margin, outside the circuit
+Egate gate_copy 0 xi 0 1
+Edrain drain_copy 0 xo 0 1
+Xgm drain_copy gate_copy 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=100 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+
 * clock-ready qualifier, the rtl in icarus
 Abridge_in [clksq bgood agood] [clksq_d bgood_d agood_d] to_logic
 .model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
@@ -30,14 +35,15 @@ Cclk_out clk 0 100f
 Cready ready 0 10f
 
 .tran 0.5n 120u 0 0.5n
-.save v(xi) v(en) v(agood) v(bgood) v(clksq) v(clk) v(ready) v(vdd)
+.save v(xo) @m.xgm.msky130_fd_pr__nfet_01v8[vdsat] v(xi) v(en) v(agood) v(bgood) v(clksq) v(clk) v(ready) v(vdd)
 
 .control
 set num_threads=1
 run
+let vdsat = @m.xgm.msky130_fd_pr__nfet_01v8[vdsat]
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata startup.txt v(xi) v(en) v(agood) v(bgood) v(clksq) v(clk) v(ready) v(vdd)
+wrdata startup.txt v(xo) vdsat v(xi) v(en) v(agood) v(bgood) v(clksq) v(clk) v(ready) v(vdd)
 .endc
 .end

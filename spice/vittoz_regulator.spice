@@ -7,27 +7,40 @@ XMoffref IREF ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.2
 XMoffbp VBP EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reference mirror, 0.25 uA per 2 um finger
+* Ib minus the detector's rest current is the start-up bias, and the larger it
+* is against the regulated core current, the less the swing follows the crystal's
+* loss. A larger share made the amplitude loop ring through the gate bias.
 XMref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=40 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38 $ 20 fingers for 5 uA
-XMib P IREF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=34 nf=17 ad=5.22 as=5.22 pd=41.22 ps=41.22 $ 4.25 uA, 250 uA in the core after the detector's rest current
-XMir VR IREF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ 2 uA, the ratio to ib sets the swing
-XMith C IREF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=18 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9 $ 2.25 uA release, 2.5 uA set with the hysteresis sink, so agood rises before 95% of the swing at ss_cold and stays low at rest at ff_hot
-XMihys H IREF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.25 uA more while agood is low, set level
+XMib P IREF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=40 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38 $ 5 uA, about 3.25 uA into the core diode at start-up after the detector's rest current
+XMir VR IREF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=14 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 1.75 uA detector rest current, the ratio to ib sets the swing
+XMith C IREF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=24 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06 $ 3 uA release, 3.25 uA set with the hysteresis sink, so agood rises at 80 to 91% of the swing over the corners
+XMihys H IREF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.25 uA more while agood is low
 
 * core bias
 XMpd P P VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one finger of the core source
 XCp P VDD sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ averages the detector pulses, kept small for loop phase
-XRbp P VBP VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kohm, 50 ns with the core gate
+XRbp P VBP VSS sky130_fd_pr__res_high_po w=0.35 l=82 $ 80 kohm, 200 ns with the core gate, which keeps the detector ripple off the source
 
 * peak detector
-XCc G XI sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ with ca about 1/3 of the xi swing, which keeps the loop gain low enough
-XCa G VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCc1 G XI sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ four units against six to vdd pass about 0.4 of the xi swing
+XCc2 G XI sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCc3 G XI sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCc4 G XI sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+XCa1 G VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCa2 G VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCa3 G VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCa4 G VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCa5 G VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCa6 G VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
 XRg VR G VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kohm, 46 ns with cc and ca, so little of the xi dc shift reaches g
 XMrep VR VR VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ same as the detector
 XCvr VR VDD sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ holds vr against the gate signal
 XMdet P G VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ weak inversion at rest
 
 * amplitude good
-XMdetg C G VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ copy of the detector, so the levels track the regulated swing
+XMdetg C G VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=55 nf=11 ad=8.7 as=8.7 pd=63.48 ps=63.48 $ 11/8 of the detector, which places the set level between whole mirror fingers
 XMhsw C N1 H VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCcmp C VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ comparator filter
 XMoffc C ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -45,18 +58,4 @@ XMs2p SP CF VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2
 XMs3p VSS N1 SP VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMi2n AGOOD N1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMi2p AGOOD N1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-Cwire_xi XI VSS 200f $ wire load estimate, with the bottom plate of cc
-Cwire_iref IREF VSS 20f $ wire load estimate
-Cwire_p P VSS 5f $ wire load estimate
-Cwire_vbp VBP VSS 10f $ wire load estimate
-Cwire_g G VSS 10f $ wire load estimate
-Cwire_vr VR VSS 5f $ wire load estimate
-Cwire_c C VSS 5f $ wire load estimate
-Cwire_cf CF VSS 2f $ wire load estimate
-Cwire_n1 N1 VSS 2f $ wire load estimate
-Cwire_sn SN VSS 1f $ wire load estimate
-Cwire_sp SP VSS 1f $ wire load estimate
-Cwire_agood AGOOD VSS 10f $ wire load estimate
-Cwire_enb ENB VSS 3f $ wire load estimate
 .ends

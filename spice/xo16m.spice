@@ -3,9 +3,15 @@
 .include squarer.spice
 
 .subckt xo16m XI XO EN CLKSQ AGOOD BGOOD VDD VSS
-Xcore XI XO EN IREF AGOOD VDD VSS xo_core
-Xbias EN IREF IBSQ BGOOD VDD VSS beta_multiplier
-Xsquarer XO IBSQ BGOOD CLKSQ VDD VSS squarer
+Xrails XI XO EN CLKSQ AGOOD BGOOD VDD VDD VDD VSS xo16m_rails
+.ends xo16m
+
+* the same circuit with a supply pin for each block, so that a testbench can
+* measure the current of the core, the bias and the squarer apart
+.subckt xo16m_rails XI XO EN CLKSQ AGOOD BGOOD VDDCORE VDDBIAS VDDSQ VSS
+Xcore XI XO EN IREF AGOOD VDDCORE VSS xo_core
+Xbias EN IREF IBSQ BGOOD VDDBIAS VSS beta_multiplier
+Xsquarer XO IBSQ BGOOD CLKSQ VDDSQ VSS squarer
 
 * c1, four 44.6 um squares, 16 pF with the bottom plate on vss
 XC1a XI VSS sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
@@ -29,4 +35,4 @@ Cwire_iref IREF VSS 20f
 Cwire_ibsq IBSQ VSS 20f
 * wire load estimate
 Cwire_bgood BGOOD VSS 10f
-.ends xo16m
+.ends xo16m_rails
