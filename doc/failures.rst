@@ -36,6 +36,21 @@ A separate AGOOD attenuator made the loop ring
 AGOOD rose too late at ss_cold
    In the whole-circuit start-up at ss_cold, AGOOD rose when the XI envelope had reached 97.6% of its final swing, so the start-up bench refused the run. The set level was 2.75 uA against a regulated detector current that is lowest there, and the comparator's slow swing near its threshold adds several percent during growth. Cutting the release sink from 2.5 to 2 uA brought ss_cold to 88.9% but let AGOOD rise at 68% at ff_hot and sit high at the operating point at ff_hot and 1.62 V, where the rest current of the copy detector came within reach of the threshold. The release sink is now 2.25 uA (set level 2.5 uA), which gives 94.4% at ss_cold and 80.5% at ff_hot, and AGOOD low at rest at ff_hot and 1.62 V. The margin at ss_cold is thin.
 
+A weak-inversion detector made the amplitude loop cycle
+   To make the swing follow the crystal's loss less, the detector's rest current was cut to one finger (0.25 uA), the detectors were widened to 80 and 120 um and the attenuation raised to about 0.7. The detector still left weak inversion at its peaks (the PMOS threshold is near 0.9 V), the loop gain roughly doubled, and the loop settled into a limit cycle with 23 to 58% envelope ripple. The detector stays at 40 um with a rest current of 7 fingers.
+
+A larger start-up share rang through the gate bias
+   Raising Ib to 20 fingers with a rest current of 4 to 6 fingers stiffened the loop, but XO's DC level then cycled between 0.4 and 1.5 V at about 0.6 MHz. The source current moves the transconductor's current only through XO's DC level and the 2.4 us gate-bias time constant, so the amplitude loop inherits that slow path. A shorter gate bias (50 and 75 kohm) with a 4 uA follower sink did not damp it. The start-up share is now moderate (Ib 20 fingers, rest current 7).
+
+A shorter VBP filter made the loop ring
+   With the VBP low-pass cut from 50 to 10 ns, the envelope ripple at tt rose to 8.8%. The detector's 16 MHz pulses then reach the source gate, whose average current rises with the ripple. The filter is now 80 kohm, 200 ns, which brought the ripple at tt to 0.2 to 0.4%.
+
+No fixed AGOOD level fits every corner
+   With the stiffest stable loop, the detector current at 78 to 92% of the final swing lies between 0.72 and 0.76 of Ib at ss_cold and between 0.77 and 0.79 of Ib at ff_hot, because the regulated core current is a larger share of Ib at ss_cold. The level was stepped through copy ratios of 9/8, 10/8, 11/8 and 12/8 of the detector against 11 to 14 mirror fingers. The chosen level gives 78.9% at ff_hot and 89.6% at ss_cold in the start-up bench, inside the window by 3.9 and 5.4 points.
+
+Drain margin lost at the larger swing
+   Centring the swing higher took the transconductor's drain 45 mV into triode at ff_hot in steady state. The follower is now a regular-threshold nfet_01v8 instead of the LVT device, which holds XO about 0.55 V above XI and restores 124 mV of margin at ff_hot.
+
 Beta-multiplier
 ---------------
 
@@ -59,6 +74,27 @@ Current sources left triode at the trip point
 
 Replica scaled by width
    A replica made of narrower devices fell into another model bin and did not match the stage's trip point, so the stage output sat near a rail with a gain of 4. The replica is built from the same unit devices as the stage and scaled by count.
+
+Drawn core
+----------
+
+Resistor segment off the grid
+   A gate-bias resistor segment of 8.744 um drew a 5 nm poly sliver that failed poly.9. Segments are kept on the 10 nm grid, and each length is set from a test extraction, because the bends shorten the extracted length (2 x 10 um extracts as 15.97 um).
+
+Resistors extracted as generic poly
+   A GDS written after ``lef write`` in the same Magic session had lost the RPM layer. The script writes the GDS first.
+
+Metal near the MIM capacitors
+   Magic keeps unrelated metal3 1.34 um from a capacitor (capm.11), allows no via2 under one and wants 0.4 um beside wide metal3. The XO trunk and the top-plate islands were moved, the capacitor columns of the regulator were set at a 13 um pitch, and each bottom plate is contacted through its margin only.
+
+Contact enclosure at the sink ring
+   The mcons at the ends of the sink ring's metal1 bridges failed met1.4 and met1.5, so the rows were shortened.
+
+Open drains in the mirror array
+   The P bus of the NMOS mirror array ended at 66 um and missed the ib fingers to its right, which LVS reported as open drains. Every bus now runs the full row.
+
+Follower flavour out of step
+   The follower changed from LVT to regular threshold in the netlist while the Pierce part was drawn, and LVS failed on the device type. The layout takes the follower's device from one variable beside the other sizes that follow the netlist.
 
 Netlists and benches
 --------------------

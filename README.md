@@ -26,15 +26,15 @@ C1 and C2 are 16 pF each of `cap_mim_m3_1`, outside `xo_core`, which is the cell
 
 | Block | File | Function |
 |---|---|---|
-| pierce_core | spice/pierce_core.spice | NMOS transconductor (W 100 um, L 0.5 um) with a PMOS source of 100 fingers, and a gate bias resistor fed from a low-current follower of XO, so that the drain stays saturated at the conduction peak |
-| vittoz_regulator | spice/vittoz_regulator.spice | Mirrors IREF into the start-up bias, detects the XI amplitude with a weak-inversion PMOS through a capacitive attenuator, steals bias from the core source as the amplitude grows, and raises AGOOD through a Schmitt trigger with switched hysteresis |
-| xo_core | spice/xo_core.spice | pierce_core and vittoz_regulator |
+| pierce_core | spice/pierce_core.spice | NMOS transconductor (W 100 um, L 0.5 um) with a PMOS source of 100 fingers, and a gate bias resistor fed from a low-current regular-threshold follower of XO, so that the drain stays saturated at the conduction peak |
+| vittoz_regulator | spice/vittoz_regulator.spice | Mirrors IREF into the start-up bias (20 fingers, less a detector rest current of 7), detects the XI amplitude with a PMOS through an attenuator of unit MIMs (4 to XI, 6 to VDD), steals bias from the core source as the amplitude grows, and raises AGOOD when a copy of 11/8 of the detector passes 13 mirror fingers, through a Schmitt trigger with switched hysteresis |
+| xo_core | spice/xo_core.spice, layout/xo_core.tcl | pierce_core and vittoz_regulator, drawn in Magic |
 | beta_multiplier | spice/beta_multiplier.spice | Constant-gm reference (K = 4, res_high_po) with a static start-up branch, EN, IREF and IBSQ of about 5 uA, and BGOOD through a Schmitt trigger |
 | squarer | spice/squarer.spice | 2 pF coupling from XO, a first inverter limited by IBSQ whose input is biased through 1 Mohm from a replica of itself, a second inverter and a buffer into 100 fF. BGOOD low clamps CLKSQ low |
 | xo16m | spice/xo16m.spice | The top: xo_core, C1, C2, beta_multiplier and squarer |
 | clkready | rtl/clkready.sv | Reset synchroniser on BGOOD, AGOOD synchroniser, 1024-cycle count restarted by any drop of AGOOD, latch clock gate cleared by the reset, sticky READY |
 
-The netlists are written by hand, with the reason for each size beside its device. The exception is the squarer, whose repeated unit devices were typed out by a throwaway sweep script and then edited by hand.
+The netlists are written by hand, with the reason for each size beside its device. The drawn core has no wire-load estimates, because it is simulated from its extracted layout. The exception is the squarer, whose repeated unit devices were typed out by a throwaway sweep script and then edited by hand.
 
 ## Ports
 
@@ -80,6 +80,14 @@ The project's own rows in the same run: the least drain margin of the transcondu
 
 The plot shows XI, AGOOD and CLK of the `startup` bench at tt from the same run, drawn by `tools/plot_startup.py`. AGOOD rises when the XI envelope is at 88% of its final swing, and CLK starts 1027 CLKSQ cycles later. Over the five corners AGOOD rises at 80.5% (ff_hot) to 94.4% (ss_cold) of the final swing, so the margin to the 95% bound of the start-up bench is thin at ss_cold.
 
+## Layout
+
+![Drawn core](doc/layout.png)
+
+`layout/xo_core.tcl` draws `xo_core` with Magic's SKY130 device generators, each device in a cell of its own, and wires them by coordinates. It is 137.6 by 88.3 um. The Pierce part is on the left: the transconductor in a substrate ring, and the PMOS source as three rows of two-finger cells in an n-well ring, with the regulator's bias diode as one finger at the centre of the array and dummies at the row ends. The regulator is on the right. Its detector, replica and AGOOD copy share one common-centroid PMOS array with dummies in an n-well ring, its IREF mirrors (reference, Ib, rest current, set level and hysteresis) share one common-centroid NMOS array in a substrate ring, and the attenuator's Cc and Ca are 10 um unit MIMs of one array with dummy columns at its ends. The finger patterns are lists in the script. XI and XO leave the core at its bottom edge, with a VSS track between them. The picture is drawn from the built GDS by `tools/plot_layout.py`.
+
+`signoff/xo_core.toml` judges the drawn core alone: DRC in KLayout and Magic, LVS against `spice/xo_core.spice`, capacitance extraction, and one row, the negative resistance at 16 MHz of the extracted core with C1, C2 and the beta-multiplier's schematic, at least 300 ohm at the five corners. `signoff/xo16m.toml` simulates every row of the circuit on the extracted core, while the bias and the squarer stay schematic with their wire-load estimates. The planted layout fault `pd_drain_on_xo` moves the bias diode's drain via onto the source array's drain bus, which LVS must refuse.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), besides ngspice 45 with its `d_cosim` Icarus bridge, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. `make test` runs the project's own tests and then `signoff run` on each configuration in `signoff/`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, each row with its reason, and `make test` prints that list.
@@ -94,19 +102,21 @@ The tests, which set up their Python environment on a fresh machine and end with
 
     make test
 
-Other targets: `make sim CORNER=ss TEMP=-20 VDD=1.62` runs the block benches at that process and condition, and `make layout lvs pex`, `make model` and `make datasheet` say what is not built yet and exit non-zero.
+Other targets: `make sim CORNER=ss TEMP=-20 VDD=1.62` runs the block benches at that process and condition. `make layout` draws the core into build/layout/xo_core.gds and its LEF, `make lvs` runs the sign-off LVS of the drawn core and `make pex` writes its extracted netlist to build/extracted/xo_core.spice. `make model` and `make datasheet` say what is not built yet and exit non-zero.
 
 ## Benches
 
 | Bench | Circuit | Figures |
 |---|---|---|
 | negres | xo16m, motional arm removed, C0 kept, AC current between XI and XO | rneg_ohm, the operating point |
-| steady | xo16m with the scaled crystal, started below the AGOOD release level | swing_mv, idd_ua, idd_core_ua, duty_pct, rise_ns, fall_ns, ripple_pct, xo_margin_mv, agood_ok |
+| steady | xo16m with the scaled crystal (Rm 60 ohm, or 120 ohm for the lossy rows), started below the AGOOD release level | swing_mv, idd_ua, the current of the transconductor (idd_core_ua), of the rest of the core cell (idd_regulator_ua), of the bias and of the squarer, duty_pct, rise_ns, fall_ns, ripple_pct, xo_margin_mv at the end and xo_margin_growth_mv over the run, agood_ok |
+| no_crystal | xo16m and clkready, motional arm removed, C0 kept, EN rising, 30 us | agood_peak_pct and clk_peak_pct, the largest excursion in percent of the supply, printed only with BGOOD high at the end |
+| negres_core | extracted xo_core with C1, C2, C0 and the beta-multiplier's schematic (signoff/xo_core.toml) | rneg_ohm |
 | jitter | squarer fed at 300 mV through the XO node's impedance | jitter_ps, an estimate from .noise |
 | bias_start | beta_multiplier with its loads, supply ramps of 1 us and 1 ms | start_us |
 | squarer_start | squarer from power-up | settle_us, duty_pct, rise_ns, fall_ns |
-| startup | xo16m and clkready (Icarus through d_cosim), scaled crystal at 1 uV, EN rising | ready_us, agood_edges, agood_at_pct, overshoot_pct |
+| startup | xo16m and clkready (Icarus through d_cosim), scaled crystal at 1 uV, EN rising | ready_us, agood_edges, agood_at_pct, overshoot_pct, xo_margin_mv, xo_margin_growth_mv |
 | power_ramp | as startup, with EN tied to VDD and a 20 us supply ramp | ready_us, clk_edges_before_ready |
 | supply | steady at 1.62, 1.8 and 1.98 V | deviation_pct |
 
-The scaled crystal divides Lm by 100 and multiplies Cm by 100, which keeps the series frequency, Rm and the amplitude equilibrium but makes the envelope 100 times faster. Its inductor carries its initial current from a bench source that holds it through the operating point and lets go with a 1 ns edge. The figures of `steady`, `startup`, `power_ramp` and `supply` are computed from the waveforms by `benches/wave.py`, which has its own tests in `tests/`.
+The scaled crystal divides Lm by 100 and multiplies Cm by 100, which keeps the series frequency, Rm and the amplitude equilibrium but makes the envelope 100 times faster. Its inductor carries its initial current from a bench source that holds it through the operating point and lets go with a 1 ns edge. The drain margin and the transconductor's current are read from a copy of the transconductor in the bench, driven by v(XI) and v(XO), because the extracted core's devices are renumbered. The figures of `steady`, `startup`, `power_ramp` and `supply` are computed from the waveforms by `benches/wave.py`, which has its own tests in `tests/`.
