@@ -51,34 +51,27 @@ The netlists are written by hand, with the reason for each size beside its devic
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/xo16m.toml`, made by `.ci/run` on a clean clone of commit 324689c on this machine (22.6 minutes on 8 cores). Every figure is from the schematic, with junction areas and estimated wire loads, since the core is not drawn yet. Worst means the worst over the five corners (tt, ss_hot and ss_cold at 1.62 V with high passives, ff_cold and ff_hot at 1.98 V with low passives) or over 16 fixed-seed mismatch samples at tt.
+The figures below come from `signoff sim` runs of `negres`, `steady` (Rm 60 and 120 ohm) and `startup` at the five corners, made outside CI on this machine with the circuit of commit 851e3db, on the schematic of the core with the wire-load estimates that it carried before it was drawn. The whole sign-off run simulates the same rows on the core's schematic without those estimates. Worst means the worst over the five corners (tt, ss_hot and ss_cold at 1.62 V with high passives, ff_cold and ff_hot at 1.98 V with low passives).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Negative resistance at 16 MHz, start-up bias | at least 300 ohm | 498.8 ohm | ss_cold | met |
-| Peak swing at XI | 200 to 500 mV | 246.6 to 388.7 mV | ss_cold, ff_hot | met |
-| Peak swing at XI, mismatch | 200 to 500 mV | 300.6 to 328.2 mV | tt samples | met |
-| Supply current at 1.8 V and 27 C | at most 250 uA | 119.6 uA | ff | met |
-| Duty cycle at CLKSQ | 45 to 55% | 48.3% | ss_cold | met |
-| Duty cycle, mismatch | 45 to 55% | 47.6% | tt sample 6 | met |
-| CLKSQ rise and fall, 20 to 80%, 100 fF | at most 1 ns | 0.34 ns, 0.31 ns | ss_cold, ss_hot | met |
-| Envelope ripple in steady state | at most 2% | 0.097% | ff_cold | met |
-| Added squarer jitter (estimate from .noise) | at most 10 ps | 9.34 ps | ff_hot | met |
-| Beta-multiplier start-up | at most 20 us | 1.67 us | ss_cold | met |
-| Squarer self-bias settling | at most 20 us | 15.8 us | ss_hot | met |
-| Clock-ready, scaled crystal, tt | at most 100 us | 71.3 us | tt | met |
-| Clock-ready, scaled crystal | at most 100 us | 79.1 us | ss_cold | met |
-| Clock-ready, real crystal (model) | at most 4 ms | | | not built |
-| Model against transistors, swing | at most 10% | | | not built |
-| Qualifier bench, reset test, slack and routing | 0 failures, 0 unknowns, no negative slack, 0 violations | | | not built |
-| Current at ff_cold and 1.8 V (stretch) | at most 80 uA | 103.6 uA | ff_cold | missed |
-| Swing at 1.62 and 1.98 V against 1.8 V (stretch) | at most 15% | 1.5% | ss_cold | met |
+| Negative resistance at 16 MHz, start-up bias | at least 300 ohm | 594 ohm | ss_cold | met |
+| Peak swing at XI | 200 to 500 mV | 282.8 to 426.5 mV | ss_cold, ff_hot | met |
+| Peak swing at XI, crystal of 120 ohm | 200 to 500 mV | 243.1 to 390.0 mV | ss_cold, ff_hot | met |
+| Supply current at 1.8 V and 27 C | at most 250 uA | 125.7 uA | ff | met |
+| Duty cycle at CLKSQ, crystal of 60 and 120 ohm | 45 to 55% | 46.3% | ss_cold, 120 ohm | met |
+| CLKSQ rise and fall, 20 to 80%, 100 fF | at most 1 ns | 0.35 ns, 0.31 ns | ss_cold, ss_hot | met |
+| Envelope ripple in steady state | at most 2% | 0.31% | ff_cold | met |
+| Drain margin at the end of the run | at least 50 mV | 124 mV | ff_hot | met |
+| AGOOD rise, share of the final swing in `startup` | 75 to 95% | 78.9 to 89.6% | ff_hot, ss_cold | met |
+| Clock-ready, scaled crystal | at most 100 us | 79.9 us (72.3 us at tt) | ss_cold | met |
+| Current at ff_cold and 1.8 V (stretch) | at most 80 uA | 109.0 uA | ff_cold | missed |
 
-The project's own rows in the same run: the least drain margin of the transconductor is 75.6 mV (ff_hot, at least 50), AGOOD rises exactly once from below its release level and stays high at every corner and in every mismatch sample, the supply ramp with EN tied high reaches READY in at most 76.6 us with no CLK edge before it, and AGOOD rises once during start-up. The rows that are not built stand in `signoff/pending`, each with its reason. The stretch current is missed mainly in the squarer, which draws about 40 uA at ff_cold and 1.98 V in its own bench because its first stage conducts through near its trip point.
+With a crystal of 120 ohm AGOOD rises and stays high at every corner. The steady current divides at tt as 61.5 uA in the transconductor, 12.7 uA in the rest of the core cell (regulator and follower), 20.8 uA in the bias and 23.1 uA in the squarer. The stretch current is missed mainly in the squarer, which draws 39.7 uA at ff_cold and 1.98 V. The drain margin during growth on the scaled crystal is negative at tt, ss_hot, ff_cold and ff_hot (down to -224 mV at ff_hot), for about 1 us, and positive at ss_cold, as the design review table explains. The squarer, the bias and their benches are unchanged from the first cut, and the rows that are not built stand in `signoff/pending`, each with its reason.
+
+The earlier start-up plot below is from the first cut at tt (commit 324689c) and was not redrawn for this circuit.
 
 ![Start-up at tt](doc/startup.png)
-
-The plot shows XI, AGOOD and CLK of the `startup` bench at tt from the same run, drawn by `tools/plot_startup.py`. AGOOD rises when the XI envelope is at 88% of its final swing, and CLK starts 1027 CLKSQ cycles later. Over the five corners AGOOD rises at 80.5% (ff_hot) to 94.4% (ss_cold) of the final swing, so the margin to the 95% bound of the start-up bench is thin at ss_cold.
 
 ## Layout
 
@@ -86,7 +79,7 @@ The plot shows XI, AGOOD and CLK of the `startup` bench at tt from the same run,
 
 `layout/xo_core.tcl` draws `xo_core` with Magic's SKY130 device generators, each device in a cell of its own, and wires them by coordinates. It is 137.6 by 88.3 um. The Pierce part is on the left: the transconductor in a substrate ring, and the PMOS source as three rows of two-finger cells in an n-well ring, with the regulator's bias diode as one finger at the centre of the array and dummies at the row ends. The regulator is on the right. Its detector, replica and AGOOD copy share one common-centroid PMOS array with dummies in an n-well ring, its IREF mirrors (reference, Ib, rest current, set level and hysteresis) share one common-centroid NMOS array in a substrate ring, and the attenuator's Cc and Ca are 10 um unit MIMs of one array with dummy columns at its ends. The finger patterns are lists in the script. XI and XO leave the core at its bottom edge, with a VSS track between them. The picture is drawn from the built GDS by `tools/plot_layout.py`.
 
-`signoff/xo_core.toml` judges the drawn core alone: DRC in KLayout and Magic, LVS against `spice/xo_core.spice`, capacitance extraction, and one row, the negative resistance at 16 MHz of the extracted core with C1, C2 and the beta-multiplier's schematic, at least 300 ohm at the five corners. `signoff/xo16m.toml` simulates every row of the circuit on the extracted core, while the bias and the squarer stay schematic with their wire-load estimates. The planted layout fault `pd_drain_on_xo` moves the bias diode's drain via onto the source array's drain bus, which LVS must refuse.
+`signoff/xo_core.toml` judges the drawn core alone: DRC in KLayout and Magic, LVS against `spice/xo_core.spice`, capacitance extraction, and one row, the negative resistance at 16 MHz of the extracted core with C1, C2 and the beta-multiplier's schematic, at least 300 ohm at the five corners. The rows of `signoff/xo16m.toml` still simulate the core's schematic, which lost its inner wire-load estimates when it was drawn, because the extracted core (about 300 devices, finger by finger) made each whole-circuit transient about five times slower and the whole run would not fit CI's time. This stands in `signoff/pending`. The planted layout fault `pd_drain_on_xo` moves the bias diode's drain via onto the source array's drain bus, which LVS must refuse.
 
 ## Sign-off
 
