@@ -31,18 +31,18 @@ $(PYTHON): requirements.txt
 
 venv: $(PYTHON)
 
-sim: rtl
+sim: rtl pex
 	signoff sim $(CONFIG) $(BENCHES) --corner $(corner_name) $(at_list) --samples 0 --out build/sim
 
-crossings: rtl
+crossings: rtl pex
 	signoff sim benches/crossings.toml negres steady bias_start jitter squarer_start \
 	  --corner ff_hot_low,ss_cold_passive_low,ff_hot_passive_high --samples 0 --out build/crossings
 
-startup: rtl $(PYTHON)
+startup: rtl pex $(PYTHON)
 	signoff sim $(CONFIG) startup --corner tt --out build/startup
 	$(PYTHON) tools/plot_startup.py build/startup/spec/startup/tt/startup.txt doc/startup.png
 
-test: rtl layout $(PYTHON)
+test: rtl pex $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -61,8 +61,11 @@ layout:
 lvs: layout
 	signoff run signoff/xo_core.toml --only lvs
 
+# magic's flat extraction, with its parallel fingers merged back into multi-finger devices for the
+# whole-circuit benches of xo16m
 pex: layout
 	signoff extract signoff/xo_core.toml xo_core
+	python3 tools/merge_fingers.py build/extracted/xo_core.spice build/layout/xo_core_extracted.spice
 
 model:
 	@echo "make model: the behavioural model (model/xo16m_model.sv) is not built yet; see signoff/pending" >&2; exit 1

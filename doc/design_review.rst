@@ -86,12 +86,12 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - The AGOOD set level was a fixed 2.5 uA between the detector's rest current (up to 2.25 uA) and its regulated current (about 3 uA at ss_cold), so AGOOD rose at 94.4% of the swing at ss_cold and a crystal of twice the motional resistance could leave it low.
      - Serious
      - Ib is raised to 20 fingers and the detector's rest current lowered to 7, so the regulated detector current stands further above the rest current. The set level is 13 mirror fingers against a copy of 11/8 of the detector, a fixed share of the Ib from which the regulated current is drawn, with 25% margin to the rest current. It does not follow the regulated current exactly, because every current of the regulator is a function of Ib and the detector current alone. Three attempts to follow it more closely are in the failure notes.
-     - ``startup`` at the five corners (AGOOD at 78.9% at ff_hot to 89.6% at ss_cold, run outside CI), the project rows ``agood_lossy`` (twice Rm, every corner) and ``no_crystal_agood`` with ``no_crystal_clk`` (every corner and 16 samples). The start-up at ss_cold over 8 mismatch samples has not been run.
+     - ``startup`` on the extracted core at the five corners (AGOOD at 79.4% at ff_hot to 91.1% at ss_cold) and at ss_cold over 8 mismatch samples (89.8 to 92.5%), run outside CI and listed in the start-up and crystal range notes (Start-up and crystal range of the drawn core). The project rows ``agood_lossy`` (twice Rm, every corner) and ``no_crystal_agood`` with ``no_crystal_clk`` (every corner and 16 samples).
    * - R3-2
      - The swing followed the crystal's loss, and fell below 200 mV at ss_cold with twice the motional resistance.
      - Serious
-     - The larger start-up share of Ib makes the loop stiffer (a crystal of twice the motional resistance costs 8 to 14% of the swing, against 13 to 18% before), and the swing is centred higher. A stiffer loop made the amplitude and gate-bias loops ring, so the stiffness is limited. The highest Rm at which the swing holds has not been searched yet.
-     - The project row ``swing_lossy`` (steady with Rm = 120 ohm at every corner, 200 to 500 mV). Outside CI, on the schematic: 243 mV at ss_cold to 390 mV at ff_hot.
+     - The larger start-up share of Ib makes the loop stiffer (a crystal of twice the motional resistance costs 8 to 14% of the swing, against 13 to 18% before), and the swing is centred higher. A stiffer loop made the amplitude and gate-bias loops ring, so the stiffness is limited. On the extracted core the swing holds 200 mV up to 180 ohm (204.9 mV at ss_cold) and falls to 193.5 mV at 200 ohm.
+     - The project row ``swing_lossy`` (steady with Rm = 120 ohm at every corner, 200 to 500 mV). Outside CI, the sweep of Rm at ss_cold and ss_hot in the start-up and crystal range notes.
    * - R3-3
      - ``jitter`` and ``squarer_start`` used an ideal IBSQ and BGOOD, and ``bias_start`` loaded the bias with generic diodes.
      - Serious
@@ -105,7 +105,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - R3-5
      - The transconductor's drain leaves saturation during growth on the scaled crystal at the fast corners.
      - Moderate
-     - ``steady`` and ``startup`` print ``xo_margin_growth_mv`` beside ``xo_margin_mv``. The margin during growth stays negative at tt, ss_hot, ff_cold and ff_hot (down to -224 mV at ff_hot in ``steady``), for about 1 us, because the gate bias follows through Rbias C1 = 2.4 us while the scaled envelope grows in about 1 us. A shorter gate bias made the loops ring. With the real crystal the envelope is 100 times slower, which the model must show. At the end of every run the margin is at least 124 mV.
+     - ``steady`` and ``startup`` print ``xo_margin_growth_mv`` beside ``xo_margin_mv``. The margin during growth stays negative at tt, ss_hot, ff_cold and ff_hot (down to -214 mV at ff_hot in ``startup`` on the extracted core), for about 1 us, because the gate bias follows through Rbias C1 = 2.4 us while the scaled envelope grows in about 1 us. A shorter gate bias made the loops ring. With the real crystal the envelope is 100 times slower, which the model must show. At the end of every ``startup`` run on the extracted core the margin is at least 139 mV (ff_hot).
      - ``steady`` and ``startup`` print both figures. The end margin is held by the project row ``xo_margin``.
    * - R3-6
      - 56 uA of the 109 uA at tt are spent outside the core.

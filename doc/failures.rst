@@ -96,6 +96,9 @@ Open drains in the mirror array
 Follower flavour out of step
    The follower changed from LVT to regular threshold in the netlist while the Pierce part was drawn, and LVS failed on the device type. The layout takes the follower's device from one variable beside the other sizes that follow the netlist.
 
+Extracted core too slow for the whole-circuit rows
+   Magic writes one transistor per gate finger, so the extracted core held 285 devices against 42 in the schematic, and a steady run at tt took 10.5 minutes against 2.2 on the schematic. With it every row of the whole circuit would not fit CI's time. ``make pex`` now merges the parallel fingers of one size, gate and pair of nets back into one multi-finger device (``tools/merge_fingers.py``) and leaves out the 21 dummies whose terminals are all on one net. The merged netlist gives the same swing and current as Magic's to 0.01% (steady at tt, 349.17 against 349.17 mV and 115.35 against 115.34 uA) in 2.2 minutes, and signoff matches it against the schematic before every run.
+
 Netlists and benches
 --------------------
 

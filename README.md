@@ -79,7 +79,7 @@ The earlier start-up plot below is from the first cut at tt (commit 324689c) and
 
 `layout/xo_core.tcl` draws `xo_core` with Magic's SKY130 device generators, each device in a cell of its own, and wires them by coordinates. It is 137.6 by 88.3 um. The Pierce part is on the left: the transconductor in a substrate ring, and the PMOS source as three rows of two-finger cells in an n-well ring, with the regulator's bias diode as one finger at the centre of the array and dummies at the row ends. The regulator is on the right. Its detector, replica and AGOOD copy share one common-centroid PMOS array with dummies in an n-well ring, its IREF mirrors (reference, Ib, rest current, set level and hysteresis) share one common-centroid NMOS array in a substrate ring, and the attenuator's Cc and Ca are 10 um unit MIMs of one array with dummy columns at its ends. The finger patterns are lists in the script. XI and XO leave the core at its bottom edge, with a VSS track between them. The picture is drawn from the built GDS by `tools/plot_layout.py`.
 
-`signoff/xo_core.toml` judges the drawn core alone: DRC in KLayout and Magic, LVS against `spice/xo_core.spice`, capacitance extraction, and one row, the negative resistance at 16 MHz of the extracted core with C1, C2 and the beta-multiplier's schematic, at least 300 ohm at the five corners. The rows of `signoff/xo16m.toml` still simulate the core's schematic, which lost its inner wire-load estimates when it was drawn, because the extracted core (about 300 devices, finger by finger) made each whole-circuit transient about five times slower and the whole run would not fit CI's time. This stands in `signoff/pending`. The planted layout fault `pd_drain_on_xo` moves the bias diode's drain via onto the source array's drain bus, which LVS must refuse.
+`signoff/xo_core.toml` judges the drawn core alone: DRC in KLayout and Magic, LVS against `spice/xo_core.spice`, capacitance extraction, and one row, the negative resistance at 16 MHz of the extracted core with C1, C2 and the beta-multiplier's schematic, at least 300 ohm at the five corners. The rows of `signoff/xo16m.toml` simulate the drawn core. `make pex` extracts it with Magic (capacitance only) and writes Magic's netlist again with each group of parallel fingers (one size, one gate, one pair of nets) as one multi-finger device, the form of the schematic, leaving out the dummies whose terminals are all on one net (`tools/merge_fingers.py`). Signoff matches that netlist against the schematic before it simulates it. Finger by finger, a whole-circuit transient ran about five times slower and the whole run would not fit CI's time, and the merged netlist gives the same swing and current to 0.01% (steady at tt). The bias and the squarer are simulated from their schematics, with their wire-load estimates. The planted layout fault `pd_drain_on_xo` moves the bias diode's drain via onto the source array's drain bus, which LVS must refuse.
 
 ## Sign-off
 
@@ -95,7 +95,7 @@ The tests, which set up their Python environment on a fresh machine and end with
 
     make test
 
-Other targets: `make sim CORNER=ss TEMP=-20 VDD=1.62` runs the block benches at that process and condition. `make layout` draws the core into build/layout/xo_core.gds and its LEF, `make lvs` runs the sign-off LVS of the drawn core and `make pex` writes its extracted netlist to build/extracted/xo_core.spice. `make model` and `make datasheet` say what is not built yet and exit non-zero.
+Other targets: `make sim CORNER=ss TEMP=-20 VDD=1.62` runs the block benches at that process and condition. `make layout` draws the core into build/layout/xo_core.gds and its LEF, `make lvs` runs the sign-off LVS of the drawn core and `make pex` writes Magic's extracted netlist to build/extracted/xo_core.spice and the merged one that the whole-circuit rows simulate to build/layout/xo_core_extracted.spice. `make model` and `make datasheet` say what is not built yet and exit non-zero.
 
 ## Benches
 
