@@ -1,48 +1,67 @@
-bias start-up of the beta multiplier on supply ramps
+bias start-up of the beta multiplier on supply ramps, loaded by its next stages
 .include spice/beta_multiplier.spice
+.include spice/squarer.spice
 
 .param tfast=1u tslow=1m
 
+* the regulator's and the core's devices on iref, copied because the core is
+* simulated in other benches, drains on the supply
+.subckt regulator_input iref drains vss
+xmref iref iref vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
+xmib drains iref vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
+xmir drains iref vss vss sky130_fd_pr__nfet_01v8 w=14 l=2 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
+xmith drains iref vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+xmihys drains iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfsink drains iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xmoffref iref vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwire iref vss 20f
+.ends
+
+* the squarer on ibsq, its input held at a dc level behind the crystal node
+.subckt squarer_load ibsq bgood supply vss
+vxo xs vss {0.5*vdd}
+rxo xs xo 600
+c2 xo vss 16p
+xsquarer xo ibsq bgood clksq supply vss squarer
+cload clksq vss 100f
+.ends
+
 * fast ramp, en tied to vdd
 vfast vddf 0 pwl(0 0 {tfast} {vdd})
-xfast vddf irefpf ibsqpf bgoodf vddf 0 beta_multiplier
+xfast vddf irefpf ibsqf bgoodf vddf 0 beta_multiplier
 vireff irefpf ireff 0
-vibsqf ibsqpf ibsqf 0
-xloadf1 ireff ireff 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xloadf2 ibsqf ibsqf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cbgoodf bgoodf 0 5f
+xloadf1 ireff vddf 0 regulator_input
+xloadf2 ibsqf bgoodf vddf 0 squarer_load
 
 * slow ramp, en tied to vdd
 vslow vdds 0 pwl(0 0 {tslow} {vdd})
-xslow vdds irefps ibsqps bgoods vdds 0 beta_multiplier
+xslow vdds irefps ibsqs bgoods vdds 0 beta_multiplier
 virefs irefps irefs 0
-vibsqs ibsqps ibsqs 0
-xloads1 irefs irefs 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xloads2 ibsqs ibsqs 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cbgoods bgoods 0 5f
+xloads1 irefs vdds 0 regulator_input
+xloads2 ibsqs bgoods vdds 0 squarer_load
 
 * running reference
 * the expected iref comes from this copy, whose loop is forced on by .ic at the operating point
 * and then released, so it holds even when the start-up branch is broken
 vrun vddr 0 {vdd}
-xrun vddr irefpr ibsqpr bgoodr vddr 0 beta_multiplier
+vrunbias vddr vddrb 0
+xrun vddrb irefpr ibsqpr bgoodr vddrb 0 beta_multiplier
 virefr irefpr irefr 0
-xloadr1 irefr irefr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xloadr2 ibsqpr ibsqpr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cbgoodr bgoodr 0 5f
+vibsqr ibsqpr ibsqr 0
+xloadr1 irefr vddr 0 regulator_input
+xloadr2 ibsqr bgoodr vddr 0 squarer_load
 .ic v(xrun.vbn)=0.7 v(xrun.vbp)={vdd-0.7}
 
-* enable edge with the supply up
+* enable edge with the supply up, through the driver's resistance
 ven enraw 0 pwl(0 0 20u 0 20.001u {vdd})
 ren enraw ene 1k
 ven2 vdde 0 {vdd}
-xen ene irefpe ibsqpe bgoode vdde 0 beta_multiplier
+xen ene irefpe ibsqe bgoode vdde 0 beta_multiplier
 virefe irefpe irefe 0
-xloade1 irefe irefe 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xloade2 ibsqpe ibsqpe 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cbgoode bgoode 0 5f
+xloade1 irefe vdde 0 regulator_input
+xloade2 ibsqe bgoode vdde 0 squarer_load
 
-.save v(vddf) v(vdds) v(bgoodf) v(bgoods) v(bgoodr) v(bgoode) i(vireff) i(vibsqf) i(virefs) i(vibsqs) i(virefr) i(virefe) i(vfast) i(vrun)
+.save v(vddf) v(vdds) v(bgoodf) v(bgoods) v(bgoodr) v(bgoode) i(vireff) i(virefs) i(virefr) i(vibsqr) i(virefe) i(vrunbias)
 
 .control
 set num_threads=1
@@ -58,15 +77,13 @@ let outside = abs(i(vireff) - ifin) gt 0.05*abs(ifin)
 let tsettle = vecmax(outside*time)
 let start_fast_us = max((tsettle - t98f)*1e6, 0)
 let iref_fast = ifin
-let ibsq_fast = i(vibsqf)[n]
 let bgood_fast = v(bgoodf)[n]
 let iref_run = i(virefr)[n]
+let ibsq_run = i(vibsqr)[n]
 let highf = v(bgoodf) gt 0.5*vfin
 let tbf = vecmin(time + (1 - highf))
 let bgood_pct_fast = 100*vecmax(i(vireff)*(time eq tbf))/ifin
-let bgood_run = v(bgoodr)[n]
-let idd_run = -i(vrun)[n]
-let vdd_run = v(vddf)[n]
+let idd_run = i(vrunbias)[n]
 
 * enable edge at 20 us
 let ifin_en = i(virefe)[n]
@@ -107,7 +124,7 @@ else
 end
 
 let iref_ua = tran1.iref_fast*1e6
-let ibsq_ua = tran1.ibsq_fast*1e6
+let ibsq_ua = tran1.ibsq_run*1e6
 let iref_run_ua = iref_run*1e6
 let bgood_v = tran1.bgood_fast
 let bgood_slow_v = bgood_slow

@@ -6,14 +6,36 @@ squarer added jitter at typical swing, estimate from .noise
 * integrated at the operating point, where the stage input sits at its trip
 * point, over the slope of the 16 MHz signal at the node's crossing.
 
+.include spice/beta_multiplier.spice
 .include spice/squarer.spice
 
 .param fxo = 16.39e6
 
+* the regulator's and the core's devices on iref, copied because the core is
+* simulated in other benches, drains on the supply
+.subckt regulator_input iref drains vss
+xmref iref iref vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
+xmib drains iref vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
+xmir drains iref vss vss sky130_fd_pr__nfet_01v8 w=14 l=2 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
+xmith drains iref vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+xmihys drains iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfsink drains iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xmoffref iref vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwire iref vss 20f
+.ends
+
+* supply and enable
 Vsupply vdd 0 {vdd}
 Vsense vdd vddq 0
-Ibias vdd ibsq 5u
-Vbgood bgood 0 {vdd}
+Vbiassense vdd vddb 0
+Ven en_drive 0 {vdd}
+Ren en_drive en 1k
+
+* bias with its loads, top-level wires as in xo16m
+Xbias en iref ibsq bgood vddb 0 beta_multiplier
+Xregulator iref vdd 0 regulator_input
+Cwire_ibsq ibsq 0 20f
+Cwire_bgood bgood 0 10f
 
 * crystal node behind the 16 pF reactance, 300 mV at xo
 * the source resistance is noiseless because its noise is the oscillator's own
@@ -33,6 +55,9 @@ let vin_op = v(xsquarer.in)
 let vout_op = v(xsquarer.out1)
 set vin_trip = "$&vin_op"
 set vout_trip = "$&vout_op"
+let bgood_op = v(bgood)
+let running = (bgood_op gt 0.9*v(vdd))*(v(xbias.vbn) gt 0.3)
+set bias_running = "$&running"
 
 * band from 1 kHz, below which drift is wander rather than cycle jitter,
 * to 10 GHz, past the last pole of the stage so the integral has converged
@@ -45,6 +70,14 @@ set noise_res = "$&resistor"
 noise v(xsquarer.out1) vxtal dec 20 1k 10g 1
 let total = onoise_total
 set noise_stage = "$&total"
+
+* share of the bias at the stage output: its resistor, its reference pair and its mirror
+let bias_res = onoise_total_r.xbias.xrdeg.rbody
+let bias_pair = sqrt(onoise_total.m.xbias.xmref.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xbias.xmdeg1.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xbias.xmdeg2.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xbias.xmdeg3.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xbias.xmdeg4.msky130_fd_pr__nfet_01v8^2)
+let bias_mirror = sqrt(onoise_total.m.xbias.xmpdiode.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xbias.xmpref.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xbias.xmpibsq1.msky130_fd_pr__pfet_01v8_lvt^2)
+let bias_all = sqrt(bias_res^2 + bias_pair^2 + bias_mirror^2)
+set noise_bias_res = "$&bias_res"
+set noise_bias = "$&bias_all"
 
 * slopes by finite difference across the trip level, 10 mV either side at the input and 50 mV at the stage
 tran 10p 2u 1u
@@ -64,6 +97,8 @@ meas tran tg when v(xsquarer.out1)=$&out_hi fall=2
 meas tran th when v(xsquarer.out1)=$&out_lo fall=1 td=$&tg
 meas tran xo_max max v(xo)
 meas tran xo_min min v(xo)
+meas tran isquarer avg i(vsense) from=1.5u to=2u
+meas tran ibias avg i(vbiassense) from=1.5u to=2u
 let xo_swing_mv = 500*(xo_max - xo_min)
 let slope_in = 2*din/max(tb - ta, td - tc)
 let slope_stage = 2*dout/max(tf - te, th - tg)
@@ -75,22 +110,32 @@ let jitter = max(jitter_in, jitter_stage)
 let noise_in_uv = 1e6*noise_in
 let noise_stage_uv = 1e6*noise_stage
 let noise_res_uv = 1e6*$noise_res
+let noise_bias_uv = 1e6*$noise_bias
+let noise_bias_res_uv = 1e6*$noise_bias_res
 let slope_in_vpns = 1e-9*slope_in
 let slope_stage_vpns = 1e-9*slope_stage
+let idd_squarer = 1e6*isquarer
+let idd_bias = 1e6*ibias
 
 echo "xo_swing_mv = $&xo_swing_mv"
 echo "noise_in_uv = $&noise_in_uv"
 echo "noise_stage_uv = $&noise_stage_uv"
 echo "noise_res_uv = $&noise_res_uv"
+echo "noise_bias_uv = $&noise_bias_uv"
+echo "noise_bias_res_uv = $&noise_bias_res_uv"
 echo "slope_in_vpns = $&slope_in_vpns"
 echo "slope_stage_vpns = $&slope_stage_vpns"
 echo "jitter_in_ps = $&jitter_in"
 echo "jitter_stage_ps = $&jitter_stage"
-* a silent bias resistor would hide the largest noise source, so no figure is printed then
-if noise_res_uv > 1
+echo "idd_squarer_ua = $&idd_squarer"
+echo "idd_bias_ua = $&idd_bias"
+
+* a silent resistor would hide a noise source, and a bias left off would give a
+* quiet stage at the wrong current, so no figure is printed then
+if (noise_res_uv gt 1)*(noise_bias_res_uv gt 0.01)*$bias_running
   echo "jitter_ps = $&jitter"
 else
-  echo "error: the bias resistor makes no noise in .noise"
+  echo "error: a resistor makes no noise in .noise, or the bias is not running"
 end
 .endc
 .end

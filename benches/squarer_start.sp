@@ -1,14 +1,35 @@
 squarer start-up from power-up, self-bias settling, duty, edges and current
 
+.include spice/beta_multiplier.spice
 .include spice/squarer.spice
 
 .param fxo = 16.39e6
 
-* supply ramp, bias and enable
+* the regulator's and the core's devices on iref, copied because the core is
+* simulated in other benches, drains on the supply
+.subckt regulator_input iref drains vss
+xmref iref iref vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
+xmib drains iref vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
+xmir drains iref vss vss sky130_fd_pr__nfet_01v8 w=14 l=2 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
+xmith drains iref vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+xmihys drains iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfsink drains iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xmoffref iref vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwire iref vss 20f
+.ends
+
+* supply ramp, then the enable through its driver's resistance
 Vsupply vdd 0 pwl(0 0 1u {vdd})
 Vsense vdd vddq 0
-Ibias vdd ibsq pwl(0 0 1u 0 1.5u 5u)
-Vbgood bgood 0 pwl(0 0 2u 0 2.001u {vdd})
+Vbiassense vdd vddb 0
+Ven en_drive 0 pwl(0 0 1.5u 0 1.501u {vdd})
+Ren en_drive en 1k
+
+* bias with its loads, top-level wires as in xo16m
+Xbias en iref ibsq bgood vddb 0 beta_multiplier
+Xregulator iref vdd 0 regulator_input
+Cwire_ibsq ibsq 0 20f
+Cwire_bgood bgood 0 10f
 
 * crystal node: sine behind the 16 pF reactance, C2 to ground
 * the 425 mV source gives 300 mV at xo through the 600 ohm and 16 pF low-pass
@@ -19,7 +40,7 @@ C2 xo 0 16p
 Xsquarer xo ibsq bgood clksq vddq 0 squarer
 Cload clksq 0 100f
 
-.save time v(vdd) v(xo) v(clksq) v(xsquarer.in) v(xsquarer.rep) i(vsense)
+.save time v(vdd) v(xo) v(clksq) v(bgood) v(xsquarer.in) v(xsquarer.rep) i(vsense) i(vbiassense)
 
 .control
 set num_threads=1
@@ -34,11 +55,12 @@ let v20 = 0.2*vsup
 let v80 = 0.8*vsup
 let tw = tend - 10*61.0128e-9
 
-* clock and current before enable
-meas tran clk_idle max v(clksq) from=1.5u to=1.99u
-meas tran iidle avg i(vsense) from=1.5u to=1.99u
+* clock and current with the supply up and the enable low
+meas tran clk_idle max v(clksq) from=1.1u to=1.49u
+meas tran iidle avg i(vsense) from=1.1u to=1.49u
+meas tran ibidle avg i(vbiassense) from=1.1u to=1.49u
 let clk_idle_mv = 1e3*clk_idle
-let idd_idle = 1e6*iidle
+let idd_idle = 1e6*(iidle + ibidle)
 
 * whole periods at the end
 meas tran r1 when v(clksq)=$&vmid rise=1 td=$&tw
@@ -64,9 +86,11 @@ meas tran fb20 when v(clksq)=$&v20 fall=1 td=$&fb80
 let rise = 1e9*max(ra80 - ra20, rb80 - rb20)
 let fall = 1e9*max(fa20 - fa80, fb20 - fb80)
 
-* squarer supply current over the same periods
+* squarer and bias supply currents over the same periods
 meas tran iavg avg i(vsense) from=$&r1 to=$&r5
+meas tran ibavg avg i(vbiassense) from=$&r1 to=$&r5
 let idd = 1e6*iavg
+let idd_bias = 1e6*ibavg
 
 * swing at xo
 meas tran xmax max v(xo) from=$&r1 to=$&r5
@@ -77,6 +101,7 @@ echo "duty_pct = $&duty"
 echo "rise_ns = $&rise"
 echo "fall_ns = $&fall"
 echo "idd_ua = $&idd"
+echo "idd_bias_ua = $&idd_bias"
 echo "xo_swing_mv = $&xo_mv"
 echo "clk_idle_mv = $&clk_idle_mv"
 echo "idd_idle_ua = $&idd_idle"

@@ -1,23 +1,28 @@
 .subckt beta_multiplier EN IREF IBSQ BGOOD VDD VSS
 
 * reference pair
-* 2.5 ua/um at l = 0.5, same device and density as the core transconductor
-xmref vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1.25 ua, the core transconductor's current per square at four times its length
+xmref vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * k = 4, four separate copies of the reference device
-xmdeg1 vbp vbn src VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmdeg2 vbp vbn src VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmdeg3 vbp vbn src VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmdeg4 vbp vbn src VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* about 12.8 kohm, sets 5 ua at tt and gm of the reference near 1/r
-xrdeg src VSS VSS sky130_fd_pr__res_high_po w=1 l=39
+xmdeg1 vbp vbn src VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdeg2 vbp vbn src VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdeg3 vbp vbn src VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdeg4 vbp vbn src VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* about 49 kohm, sets 1.25 ua at tt
+xrdeg src VSS VSS sky130_fd_pr__res_high_po w=1 l=150
 
 * pmos mirror
-* lvt keeps vsg under 0.85 v at ss_cold, l = 4 for output resistance
-xmpdiode vbp vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmpref vbn vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 1:1 outputs, 5 ua each
-xmpiref IREF vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmpibsq IBSQ vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* lvt keeps vsg under 0.85 v at ss_cold, l = 8 for output resistance
+xmpdiode vbp vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpref vbn vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* iref, four units, 5 ua at tt as the core's regulator expects
+xmpiref1 IREF vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpiref2 IREF vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpiref3 IREF vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpiref4 IREF vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* ibsq, two units
+xmpibsq1 IBSQ vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpibsq2 IBSQ vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * enable
 xmeninvp enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -42,10 +47,12 @@ xmsuoff kick enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as
 * compared against a weak pull-up rather than a pull-down, so coupling from a fast supply
 * ramp pushes senseb towards not ready
 * quarter copy of the reference
-xmsense senseb vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 0.15 to 0.5 ua, trips near a quarter of the reference
-xmsensepull1 pullb VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsensepull2 senseb VSS pullb VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsense senseb vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 0.07 to 0.25 ua, trips near a quarter of the reference
+xmsensepull1 pull1b VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsensepull2 pull2b VSS pull1b VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsensepull3 pull3b VSS pull2b VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsensepull4 senseb VSS pull3b VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * holds senseb at the supply on a fast ramp, where the weak pull-up lags
 xcsense senseb VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
