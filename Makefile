@@ -14,7 +14,7 @@ PYTHON   := $(VENV)/bin/python
 corner_name = $(if $(filter tt,$(CORNER)),tt,$(if $(filter ss,$(CORNER)),ss_cold,$(if $(filter ff,$(CORNER)),ff_cold,$(CORNER))))
 at_list = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all rtl venv sim crossings startup test layout lvs pex model datasheet clean
+.PHONY: all rtl venv sim crossings startup test layout lvs pex model datasheet logic flow clean
 
 all: rtl
 
@@ -67,11 +67,28 @@ pex: layout
 	signoff extract signoff/xo_core.toml xo_core
 	python3 tools/merge_fingers.py build/extracted/xo_core.spice build/layout/xo_core_extracted.spice
 
-model:
-	@echo "make model: the behavioural model (model/xo16m_model.sv) is not built yet; see signoff/pending" >&2; exit 1
+model: pex $(PYTHON)
+	signoff sim $(CONFIG) model --corner tt --out build/model
 
-datasheet:
-	@echo "make datasheet: the datasheet generator is not built yet; see signoff/pending" >&2; exit 1
+# the tables of a whole sign-off run (made first if there are none), then steady at tt over supply and
+# temperature for the curves
+RUN := build/signoff/xo16m/spec
+
+datasheet: rtl pex $(PYTHON)
+	test -s $(RUN)/values.csv || signoff run $(CONFIG)
+	signoff sim $(CONFIG) steady --corner tt --at vdd=1.62,1.71,1.8,1.89,1.98 --samples 0 -j 5 --out build/datasheet/supply
+	signoff sim $(CONFIG) steady --corner tt --at temp=-20,5,27,55,85 --samples 0 -j 5 --out build/datasheet/temp
+	$(PYTHON) tools/plot_model.py startup doc/startup_model.png $(RUN)/model/tt $(RUN)/model/ss_cold $(RUN)/model/ff_cold
+	$(PYTHON) tools/plot_model.py scaled doc/model_vs_startup.png $(RUN)/model/tt $(RUN)/startup/tt/startup.txt \
+	  >build/datasheet/scaled.txt
+	$(PYTHON) tools/datasheet.py $(RUN) build/datasheet/supply/spec build/datasheet/temp/spec build/datasheet/scaled.txt \
+	  doc/datasheet.rst doc/curves.png
+
+logic:
+	tb/logic.sh build/logic
+
+flow:
+	flow/run.sh build/flow
 
 clean:
 	rm -rf build

@@ -40,8 +40,8 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - DR-6
      - The clock-gate latch has no reset, and the squarer output can freeze high or mid-rail when disabled, so CLK can stay high with READY low.
      - Serious
-     - The latch of the clock gate is cleared by the synchronised reset, and BGOOD low clamps the squarer's first stage so that CLKSQ rests low.
-     - The reset test of the qualifier in Icarus with CLKSQ at 0, 1 and X is not built yet (pending ``logic_reset``). ``startup`` shows CLKSQ and CLK low before EN.
+     - The latch of the clock gate is cleared by BGOOD, and BGOOD low clamps the squarer's first stage so that CLKSQ rests low. The clear is BGOOD itself and not the synchronised reset, because the synchroniser releases on a rising edge of CLKSQ and the latch's gate then switched while CLKSQ was high (a hold violation of 18.2 ns in the flow).
+     - The reset test of the qualifier in Icarus (``logic_reset``), with CLKSQ held at 0, at 1 and at X during and after reset and every output checked for X, and the self-checking bench (``logic_bench``). ``startup`` shows CLKSQ and CLK low before EN.
    * - DR-7
      - With EN tied high or rising with the supply there is no reset, so READY can wake at 1 and pass start-up runts.
      - Serious
@@ -55,8 +55,8 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - DR-9
      - The drive level at 500 mV is 30 to 39 uW with the C0 share, not 20 uW.
      - Minor
-     - The datasheet quotes the drive level against the crystal's rating.
-     - Datasheet, not built yet.
+     - The datasheet quotes the drive level at the largest swing of every corner against the crystal's rating.
+     - The datasheet, generated from the tables of a whole sign-off run.
    * - DR-10
      - The temperature coefficient of res_high_po and the drift of n gm R lower the worst start-up gm by about 10%.
      - Minor
@@ -95,13 +95,13 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - R3-3
      - ``jitter`` and ``squarer_start`` used an ideal IBSQ and BGOOD, and ``bias_start`` loaded the bias with generic diodes.
      - Serious
-     - Open. The benches with the real beta-multiplier are not landed.
-     - None yet.
+     - ``jitter``, ``squarer_start`` and the new ``squarer_swing`` take IBSQ and BGOOD from the beta-multiplier's schematic, enabled through 1 kohm, and ``bias_start`` loads IREF with a copy of the regulator's mirror devices and IBSQ with the squarer. The jitter bench adds the bias's own noise (its resistor, reference pair and mirror) to the stage's, and prints no figure if the bias is not running. On the real bias the squarer's input settled in 21.1 us at ss_cold, so its bias resistor was halved (failure notes).
+     - The rows ``jitter``, ``squarer_start`` and ``bias_start`` at every corner.
    * - R3-4
      - The duty cycle sits 1.1 to 1.7 points below 50% and moves with the XO waveform.
      - Serious
-     - Open. The cause has not been found, and the squarer bench at 200 and 500 mV is not landed.
-     - None yet.
+     - The plain second stage tripped at another level than the one about which the current-limited first stage swings its output, so the slewing edges of that output crossed it late on one side and early on the other (48.6 to 49.8% on a pure sine over the corners). The second stage now has the first stage's structure. A pure sine now gives 50.4 to 51.1%. On the oscillator the duty cycle is 49.8% at tt in ``steady``, so about 0.8 points move with the oscillator's own waveform, which a pure sine does not have.
+     - The project rows ``duty_200`` and ``duty_500`` (``squarer_swing``, a sine of 200 and 500 mV peak at XO at every corner), and ``duty`` with ``duty_mismatch``.
    * - R3-5
      - The transconductor's drain leaves saturation during growth on the scaled crystal at the fast corners.
      - Moderate
@@ -110,15 +110,15 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - R3-6
      - 56 uA of the 109 uA at tt are spent outside the core.
      - Minor
-     - ``steady`` prints the current of the transconductor, the rest of the core cell, the bias and the squarer (``idd_core_ua``, ``idd_regulator_ua``, ``idd_bias_ua``, ``idd_squarer_ua``). The lower bias and squarer currents are not landed.
+     - ``steady`` prints the current of the transconductor, the rest of the core cell, the bias and the squarer (``idd_core_ua``, ``idd_regulator_ua``, ``idd_bias_ua``, ``idd_squarer_ua``). The beta-multiplier's branches were cut to a quarter (1.25 uA in the reference pair, L = 2 um) and IBSQ to 2.5 uA, which took the bias from 20.8 to 10.5 uA at tt with IREF within 2% of its old value at every corner. Halving the squarer's trip-point current as well gave 10.56 ps of jitter at ss_cold, over the 10 ps row, so the squarer keeps its current (23.8 uA at tt). At tt the steady current is now 113.4 uA on the extracted core, of which 66.4 uA are the transconductor's.
      - ``steady`` at every corner. The stretch row ``idd_fast_cold`` stays missed.
    * - R3-7
      - No bench measures what the behavioural model needs.
      - Serious for the model rows
-     - Open, with the model.
-     - None yet.
+     - The command bench ``model`` simulates the blocks through signoff's header and netlist at the corner that it is given. It forces a slowly ramped 16 MHz current through the crystal's place and reads, cycle by cycle, the core's fundamental current against amplitude and bias, the regulator's bias against amplitude (with IREF stepped up and down for the bias axis), the pin loads and the static AGOOD levels, then the small-signal negative resistance at start-up bias and the bias delay after EN. It fits the model's parameters, runs the model with the real crystal in Icarus, and runs the transistors' own steady state for the comparison. No parameter is taken from that steady swing.
+     - The rows ``startup_model`` and ``model_agreement`` at every corner, and the planted fault ``fault_model``.
    * - R3-8
      - The squarer's repeated devices were typed out by a script that is not committed.
      - Minor
-     - Open. The generator is not landed.
-     - None yet.
+     - ``tools/gen_squarer.py`` writes ``spice/squarer.spice``, whose first line says so.
+     - ``tests/test_generated.py`` writes the netlist again and compares it with the committed one.

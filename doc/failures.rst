@@ -75,6 +75,15 @@ Current sources left triode at the trip point
 Replica scaled by width
    A replica made of narrower devices fell into another model bin and did not match the stage's trip point, so the stage output sat near a rail with a gain of 4. The replica is built from the same unit devices as the stage and scaled by count.
 
+Duty cycle below 50%
+   With a plain inverter of one input pair as the second stage, the duty cycle sat 0.2 to 1.4 points below 50% even on a pure sine (``squarer_swing``), and 1.1 to 1.7 points below on the oscillator. The current-limited first stage swings out1 about its own trip level, while the plain inverter trips at another level, so out1's slew-limited edges crossed it late on one side and early on the other. The second stage now has the first stage's structure, with sources and inputs in the same ratio, which gives 50.4 to 51.1% on a pure sine over the five corners, and 49.8% on the oscillator at tt.
+
+Squarer at half its current
+   To approach the stretch current, the first stage's sources were made half as wide, which halves the trip-point current. The edge at out1 slowed more than the noise fell, and the jitter estimate rose to 10.56 ps at ss_cold, over the 10 ps row. The sources keep their width.
+
+Slow input settling on the real bias
+   Once ``squarer_start`` took IBSQ and BGOOD from the beta-multiplier, which starts about 3 us after EN, the input's mean settled in 21.1 us at ss_cold and 20.5 us at ss_hot, over the 20 us row. The 1 Mohm bias resistor is now 500 kohm, which halves the time constant with the 2 pF coupling capacitor and leaves its integrated noise (kT/C) unchanged.
+
 Drawn core
 ----------
 
@@ -98,6 +107,21 @@ Follower flavour out of step
 
 Extracted core too slow for the whole-circuit rows
    Magic writes one transistor per gate finger, so the extracted core held 285 devices against 42 in the schematic, and a steady run at tt took 10.5 minutes against 2.2 on the schematic. With it every row of the whole circuit would not fit CI's time. ``make pex`` now merges the parallel fingers of one size, gate and pair of nets back into one multi-finger device (``tools/merge_fingers.py``) and leaves out the 21 dummies whose terminals are all on one net. The merged netlist gives the same swing and current as Magic's to 0.01% (steady at tt, 349.17 against 349.17 mV and 115.35 against 115.34 uA) in 2.2 minutes, and signoff matches it against the schematic before every run.
+
+Qualifier
+---------
+
+Hold violation at the gate's latch
+   The flow found -18.2 ns of hold slack at the fast corner. The latch's clear was reset_n, which the reset synchroniser releases on a rising edge of CLKSQ, so the latch's gate (CLKSQ and reset_n combined) switched while CLKSQ was high. The latch is now cleared by BGOOD itself, and the slacks are positive at both corners.
+
+Unknown checks that passed
+   Icarus returned 0 for ``$isunknown`` of a concatenation that held X bits, so the first reset test passed with unknown outputs. The test now checks each output on its own.
+
+Outputs unknown at time zero
+   A BGOOD that is low from time zero is no event in Icarus, so the qualifier's flip-flops stayed X until the first CLKSQ edge. As in the cosimulation, the bench gives the reset a 1 ps high pulse at time zero.
+
+Races in the self-checking bench
+   EN falling in the same time step as a CLKSQ edge, and a count checked one cycle early, made the bench report failures of its own making, and a READY window of several cycles would have let a wrong count pass. Every stimulus of the bench now lands a few nanoseconds after a CLKSQ edge, and READY must rise on exactly the 1026th qualified edge (two synchroniser edges and the count).
 
 Netlists and benches
 --------------------

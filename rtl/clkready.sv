@@ -56,9 +56,12 @@ module clkready #(
   end
 
   // glitch-free gate: the latch opens only while clk_sq is low, and the
-  // reset clears it so that clk_out cannot hold a stale high
+  // reset clears it so that clk_out cannot hold a stale high. The clear is
+  // bias_good itself rather than reset_n, because reset_n is released on a
+  // rising edge of clk_sq and would then switch the latch's gate while
+  // clk_sq is high.
   always_latch begin
-    if (!reset_n) gate_enable = 1'b0;
+    if (!bias_good) gate_enable = 1'b0;
     else if (!clk_sq) gate_enable = ready;
   end
 

@@ -1,0 +1,351 @@
+#!/usr/bin/env python3
+"""Write doc/datasheet.rst and its curves from the tables that signoff leaves.
+
+datasheet.py RUN SWEEP_SUPPLY SWEEP_TEMP SCALED OUTPUT_RST OUTPUT_PNG
+
+RUN is the spec folder of a whole `signoff run signoff/xo16m.toml` (values.csv, table.md), the two
+sweeps are spec folders of `signoff sim signoff/xo16m.toml steady --corner tt --at vdd=...` and
+`--at temp=...`, and SCALED is what `tools/plot_model.py scaled` printed for tt. Every figure of the
+datasheet is read from those files.
+"""
+
+import csv
+import math
+import os
+import subprocess
+import sys
+import tomllib
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
+CONFIG = "signoff/xo16m.toml"
+LIMITS = "signoff/xo16m.limits.toml"
+
+# crystal and load, from the specification
+RM, CM, LM, C0 = 60.0, 5e-15, 19.8e-3, 2e-12
+C1 = C2 = 16e-12
+RM_HELD = 180.0
+
+WHOLE_CIRCUIT = {"negres", "steady", "startup", "power_ramp", "no_crystal", "supply"}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def read_values(folder):
+    path = os.path.join(folder, "values.csv")
+    if not os.path.exists(path):
+        raise DatasheetError(f"{path} is missing; run signoff first")
+    values = {}
+    with open(path) as source:
+        for record in csv.DictReader(source):
+            try:
+                number = float(record["value"])
+            except ValueError as error:
+                raise DatasheetError(f"{path}: unreadable value in {record}") from error
+            values.setdefault(record["row"], []).append((record["where"], number, record["netlist"]))
+    if not values:
+        raise DatasheetError(f"{path} holds no value")
+    return values
+
+
+def load_rows():
+    rows = {}
+    for path in (LIMITS, CONFIG):
+        with open(path, "rb") as source:
+            for row in tomllib.load(source).get("spec", []):
+                rows[row["name"]] = row
+    return rows
+
+
+def core_is_drawn():
+    with open(CONFIG, "rb") as source:
+        config = tomllib.load(source)
+    return any(cell.get("name") == "xo_core" and (cell.get("layout") or cell.get("extracted"))
+               for cell in config.get("cell", []))
+
+
+def source_of(bench, drawn):
+    if bench in WHOLE_CIRCUIT:
+        return "extracted core" if drawn else "schematic"
+    if bench == "model":
+        return "model"
+    if bench == "jitter":
+        return "schematic, estimate from .noise"
+    if bench == "logic":
+        return "RTL in Icarus"
+    if bench == "flow":
+        return "routed netlist"
+    return "schematic"
+
+
+def corner_values(values, name):
+    """Nominal value at each corner, without mismatch samples."""
+    found = {}
+    for where, number, _ in values.get(name, []):
+        if "sample" not in where:
+            found.setdefault(where.split()[0], number)
+    return found
+
+
+def sample_range(values, name):
+    numbers = [number for where, number, _ in values.get(name, []) if "sample" in where]
+    return (min(numbers), max(numbers)) if numbers else None
+
+
+def need(values, name):
+    found = corner_values(values, name)
+    if not found:
+        raise DatasheetError(f"row {name} has no value in the run")
+    return found
+
+
+def cell(number, digits=3):
+    if number is None:
+        return ""
+    return f"{number:.{digits}g}" if abs(number) < 1000 else f"{number:.0f}"
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    return ", ".join(parts) if parts else "printed only"
+
+
+def characteristic(values, rows, name, parameter, drawn, digits=3):
+    row = rows[name]
+    found = need(values, name)
+    bench = row["figure"].split(".")[0]
+    numbers = [found[c] for c in CORNERS if c in found] or list(found.values())
+    typical = found.get("tt")
+    return [parameter, cell(min(numbers), digits), cell(typical, digits), cell(max(numbers), digits),
+            row.get("unit", ""), limit_text(row), source_of(bench, drawn)]
+
+
+def table(header, lines, widths=None):
+    out = [".. list-table::", "   :header-rows: 1", ""]
+    for index, line in enumerate([header] + lines):
+        for column, text in enumerate(line):
+            lead = "   * - " if column == 0 else "     - "
+            out.append(lead + (str(text) if str(text) else " "))
+    out.append("")
+    return out
+
+
+def sweep_points(values, key):
+    points = []
+    for where, number, _ in values.get("swing", []):
+        for part in where.split()[1:]:
+            if part.startswith(key + "="):
+                points.append((float(part.split("=")[1]), number, None))
+    currents = {}
+    for where, number, _ in values.get("idd", []):
+        for part in where.split()[1:]:
+            if part.startswith(key + "="):
+                currents[float(part.split("=")[1])] = number
+    if not points or len(currents) != len(points):
+        raise DatasheetError(f"the {key} sweep has no swing or current at every point")
+    return sorted((x, swing, currents[x]) for x, swing, _ in points)
+
+
+def plot_curves(supply, temperature, target):
+    figure, axes = plt.subplots(2, 2, figsize=(6.4, 4.4), dpi=100)
+    for column, (points, label) in enumerate(((supply, "VDD (V)"), (temperature, "temperature (C)"))):
+        x = [p[0] for p in points]
+        axes[0][column].plot(x, [p[1] for p in points], marker="o")
+        axes[1][column].plot(x, [p[2] for p in points], marker="o", color="tab:red")
+        axes[1][column].set_xlabel(label)
+    axes[0][0].set_ylabel("swing at XI (mV)")
+    axes[1][0].set_ylabel("supply current (uA)")
+    for axis in axes.flat:
+        axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target)
+    plt.close(figure)
+
+
+def commit():
+    try:
+        return subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True,
+                              check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "an uncommitted tree"
+
+
+def read_scaled(path):
+    figures = {}
+    with open(path) as source:
+        for line in source:
+            name, _, value = line.partition(" = ")
+            if value:
+                figures[name.strip()] = float(value)
+    wanted = ("model_ready_us", "model_agood_us", "transistor_ready_us", "transistor_agood_us",
+              "model_final_mv", "transistor_final_mv")
+    missing = [name for name in wanted if name not in figures or not math.isfinite(figures[name])]
+    if missing:
+        raise DatasheetError(f"{path} gives no " + ", ".join(missing))
+    return figures
+
+
+def write(run, supply_values, temperature_values, scaled, target, curves):
+    values = read_values(run)
+    rows = load_rows()
+    drawn = core_is_drawn()
+    supply = sweep_points(supply_values, "vdd")
+    temperature = sweep_points(temperature_values, "temp")
+    plot_curves(supply, temperature, curves)
+
+    swing = need(values, "swing")
+    largest_swing = max(swing.values()) * 1e-3
+    omega = 2 * math.pi * 16e6
+    motional = omega * largest_swing * (C1 + C0 * (1 + C1 / C2))
+    drive_uw = 0.5 * motional ** 2 * RM * 1e6
+    load = C1 * C2 / (C1 + C2)
+    pulling = CM / (2 * (C0 + load) ** 2) * 1e-12 * 1e6
+    ready = need(values, "startup_model")
+
+    lines = [
+        ".. generated by tools/datasheet.py (make datasheet) from the tables of signoff; do not edit",
+        "",
+        "xo16m datasheet",
+        "===============",
+        "",
+        "xo16m is a 16 MHz Pierce crystal oscillator with Vittoz amplitude regulation for SKY130. One NMOS "
+        "transconductor drives the crystal from a PMOS source that carries a large start-up current. A peak "
+        "detector on XI takes bias from that source as the amplitude grows, so the swing settles near 300 mV "
+        "at every corner and supply. A squarer turns XO into CLKSQ, and a qualifier releases CLK 1024 CLKSQ "
+        "cycles after the regulator asserts AGOOD.",
+        "",
+        f"The figures below come from one `signoff run` of signoff/xo16m.toml on commit {commit()}, and the "
+        "curves from `signoff sim` sweeps of steady at tt on the same tree. Each row names its source: the "
+        "extracted core (the drawn core from Magic's extraction, with the bias and the squarer as "
+        "schematics), the schematic, the behavioural model, or the qualifier's RTL and routed netlist. Minimum "
+        "and maximum are over the five corners (tt; ss at 1.62 V, -20 and 85 C with high passives; ff at "
+        "1.98 V, -20 and 85 C with low passives). Typical is tt at 1.8 V and 27 C.",
+        "",
+        "Pins",
+        "----",
+        "",
+    ]
+    lines += table(["Pin", "Direction", "Description"], [
+        ["XI, XO", "analog", "crystal terminals, transconductor gate and drain, with C1 and C2 of 16 pF to VSS"],
+        ["VDD, VSS", "supply", "1.62 to 1.98 V, ground"],
+        ["EN", "input", "enable, active high; low turns every bias off and clamps CLKSQ low"],
+        ["CLKSQ", "output", "squared clock, ungated, into 100 fF"],
+        ["AGOOD", "output", "amplitude good"],
+        ["BGOOD", "output", "bias good, the qualifier's asynchronous reset"],
+        ["CLK", "output", "qualified clock, low until READY"],
+        ["READY", "output", "set after 1024 CLKSQ cycles with AGOOD high, cleared by BGOOD low"],
+    ])
+    lines += ["Operating conditions", "--------------------", ""]
+    lines += table(["Condition", "Minimum", "Maximum", "Unit"], [
+        ["Supply", "1.62", "1.98", "V"],
+        ["Temperature", "-20", "85", "C"],
+        ["CLKSQ load", "", "100", "fF"],
+    ])
+    lines += ["Electrical characteristics", "--------------------------", ""]
+    characteristics = [
+        ("rneg", "Negative resistance at 16 MHz, start-up bias"),
+        ("swing", "Peak swing at XI"),
+        ("swing_lossy", "Peak swing at XI, crystal of 120 ohm"),
+        ("idd", "Supply current, 1.8 V and 27 C"),
+        ("duty", "Duty cycle at CLKSQ"),
+        ("rise", "CLKSQ rise, 20 to 80%"),
+        ("fall", "CLKSQ fall, 20 to 80%"),
+        ("regulation", "Envelope ripple"),
+        ("xo_margin", "Drain margin of the transconductor"),
+        ("jitter", "Added squarer jitter, rms"),
+        ("bias_start", "Bias start-up"),
+        ("squarer_start", "Squarer settling"),
+        ("main", "Clock-ready, scaled crystal"),
+        ("startup_model", "Clock-ready, real crystal"),
+        ("model_agreement", "Model against transistors, swing"),
+        ("swing_supply", "Swing change at the supply ends"),
+    ]
+    lines += table(["Parameter", "Minimum", "Typical", "Maximum", "Unit", "Limit", "Source"],
+                   [characteristic(values, rows, name, text, drawn) for name, text in characteristics])
+    mismatch = [(name, sample_range(values, name)) for name in ("swing_mismatch", "duty_mismatch")]
+    notes = [f"{rows[name]['about']}: {low:.4g} to {high:.4g} {rows[name].get('unit', '')} over "
+             f"{rows[name]['samples']} samples at each corner" for name, span in mismatch if span
+             for low, high in [span]]
+    if notes:
+        lines += ["Mismatch: " + "; ".join(notes) + ".", ""]
+
+    lines += ["Current of each block", "---------------------", "",
+              "The steady current divides as below at each corner's own supply and temperature "
+              f"({source_of('steady', drawn)}).", ""]
+    blocks = [("idd_transconductor", "Transconductor and source"), ("idd_regulator", "Regulator and follower"),
+              ("idd_bias", "Beta-multiplier"), ("idd_squarer", "Squarer into 100 fF")]
+    block_rows = []
+    for name, text in blocks:
+        found = need(values, name)
+        block_rows.append([text] + [cell(found.get(c)) for c in CORNERS])
+    lines += table(["Block (uA)"] + CORNERS, block_rows)
+
+    lines += ["Crystal", "-------", "",
+              f"The design is characterised with a crystal of Rm {RM:g} ohm, Cm {CM * 1e15:g} fF, "
+              f"Lm {LM * 1e3:g} mH and C0 {C0 * 1e12:g} pF, loaded by C1 and C2 of {C1 * 1e12:g} pF "
+              f"({load * 1e12:g} pF in series). The swing held 200 mV up to a motional resistance of "
+              f"{RM_HELD:g} ohm at ss_cold in a sweep of the extracted core outside CI (Start-up and crystal "
+              "range of the drawn core), and the row at 120 ohm is signed off at every corner.", "",
+              f"At the largest swing of the run, {largest_swing * 1e3:.0f} mV, the motional current is about "
+              f"{motional * 1e3:.2f} mA (the current of C1 with the share of C0), so the drive level is "
+              f"{drive_uw:.0f} uW. The crystal's rated drive level must exceed it.", "",
+              f"The load pulls the frequency by Cm / 2 (C0 + CL)^2, about {pulling:.0f} ppm for each pF of "
+              "load error.", ""]
+
+    lines += ["Start-up", "--------", "",
+              "The clock-ready time from a 1 uV swing with the real crystal comes from the behavioural model, "
+              "whose parameters are measured on the transistors at the same corner.", ""]
+    lines += table(["Corner"] + CORNERS, [["Clock-ready (ms)"] + [cell(ready.get(c)) for c in CORNERS]])
+    lines += [".. image:: startup_model.png", "",
+              "With the scaled crystal of the benches (Lm / 100, Cm x 100) at tt, the model reaches READY "
+              f"{scaled['model_ready_us']:.1f} us after EN against {scaled['transistor_ready_us']:.1f} us in "
+              f"`startup` on the extracted core, and AGOOD at {scaled['model_agood_us']:.1f} against "
+              f"{scaled['transistor_agood_us']:.1f} us. Its final swing is {scaled['model_final_mv']:.0f} mV "
+              f"against {scaled['transistor_final_mv']:.0f} mV. The model's AGOOD follows the swing without "
+              "lag, while the transistors' detector filters it.", "",
+              ".. image:: model_vs_startup.png", ""]
+
+    lines += ["Qualifier", "---------", "",
+              "CLK follows CLKSQ through a latch gate that opens only while CLKSQ is low, 1024 CLKSQ cycles "
+              "(62.5 us at 16.384 MHz) after the synchronised AGOOD rises. A drop of AGOOD restarts the count "
+              "until READY is set. BGOOD low clears READY and CLK at once.", ""]
+    timing = [("setup_slow", "Setup slack, slow corner"), ("hold_slow", "Hold slack, slow corner"),
+              ("setup_fast", "Setup slack, fast corner"), ("hold_fast", "Hold slack, fast corner"),
+              ("route", "Detailed-route violations"), ("logic_bench", "Testbench failures"),
+              ("logic_reset", "Unknown outputs after reset")]
+    lines += table(["Figure", "Value", "Unit", "Limit"],
+                   [[text, cell(need(values, name).get("tt")), rows[name].get("unit", ""), limit_text(rows[name])]
+                    for name, text in timing])
+
+    lines += ["Curves", "------", "",
+              "Swing and supply current at tt against supply (27 C) and temperature (1.8 V), "
+              f"{source_of('steady', drawn)}.", "", f".. image:: {os.path.basename(curves)}", "",
+              "Layout", "------", "", "The drawn core is 137.6 by 88.3 um, without C1 and C2.", "",
+              ".. image:: layout.png", ""]
+    with open(target, "w") as out:
+        out.write("\n".join(lines))
+
+
+def main():
+    if len(sys.argv) != 7:
+        sys.exit(__doc__.strip().splitlines()[2])
+    run, supply, temperature, scaled, target, curves = sys.argv[1:]
+    try:
+        write(run, read_values(supply), read_values(temperature), read_scaled(scaled), target, curves)
+    except DatasheetError as error:
+        sys.exit(f"datasheet: {error}")
+    print(f"datasheet: wrote {target} and {curves}")
+
+
+if __name__ == "__main__":
+    main()

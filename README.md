@@ -29,12 +29,13 @@ C1 and C2 are 16 pF each of `cap_mim_m3_1`, outside `xo_core`, which is the cell
 | pierce_core | spice/pierce_core.spice | NMOS transconductor (W 100 um, L 0.5 um) with a PMOS source of 100 fingers, and a gate bias resistor fed from a low-current regular-threshold follower of XO, so that the drain stays saturated at the conduction peak |
 | vittoz_regulator | spice/vittoz_regulator.spice | Mirrors IREF into the start-up bias (20 fingers, less a detector rest current of 7), detects the XI amplitude with a PMOS through an attenuator of unit MIMs (4 to XI, 6 to VDD), steals bias from the core source as the amplitude grows, and raises AGOOD when a copy of 11/8 of the detector passes 13 mirror fingers, through a Schmitt trigger with switched hysteresis |
 | xo_core | spice/xo_core.spice, layout/xo_core.tcl | pierce_core and vittoz_regulator, drawn in Magic |
-| beta_multiplier | spice/beta_multiplier.spice | Constant-gm reference (K = 4, res_high_po) with a static start-up branch, EN, IREF and IBSQ of about 5 uA, and BGOOD through a Schmitt trigger |
-| squarer | spice/squarer.spice | 2 pF coupling from XO, a first inverter limited by IBSQ whose input is biased through 1 Mohm from a replica of itself, a second inverter and a buffer into 100 fF. BGOOD low clamps CLKSQ low |
+| beta_multiplier | spice/beta_multiplier.spice | Constant-gm reference (K = 4, L = 2 um, res_high_po) at 1.25 uA with a static start-up branch, EN, IREF of about 5 uA and IBSQ of about 2.5 uA from four and two mirror units, and BGOOD through a Schmitt trigger |
+| squarer | spice/squarer.spice, tools/gen_squarer.py | 2 pF coupling from XO, a first inverter limited by sources mirrored from IBSQ whose input is biased through 500 kohm from a replica of itself, a second inverter of the same structure, and a buffer into 100 fF. BGOOD low clamps CLKSQ low |
 | xo16m | spice/xo16m.spice | The top: xo_core, C1, C2, beta_multiplier and squarer |
-| clkready | rtl/clkready.sv | Reset synchroniser on BGOOD, AGOOD synchroniser, 1024-cycle count restarted by any drop of AGOOD, latch clock gate cleared by the reset, sticky READY |
+| clkready | rtl/clkready.sv | Reset synchroniser on BGOOD, AGOOD synchroniser, 1024-cycle count restarted by any drop of AGOOD, latch clock gate cleared by BGOOD, sticky READY |
+| xo16m_model | model/xo16m_model.sv | Real-number model of the start-up envelope, the amplitude, the supply current and the clock, with clkready inside, for Icarus |
 
-The netlists are written by hand, with the reason for each size beside its device. The drawn core has no wire-load estimates, because it is simulated from its extracted layout. The exception is the squarer, whose repeated unit devices were typed out by a throwaway sweep script and then edited by hand.
+The netlists are written by hand, with the reason for each size beside its device, except the squarer's, which `tools/gen_squarer.py` types out from its unit devices and counts (edit the script and run it from the project's root). The drawn core has no wire-load estimates, because it is simulated from its extracted layout.
 
 ## Ports
 
@@ -81,6 +82,20 @@ The earlier start-up plot below is from the first cut at tt (commit 324689c) and
 
 `signoff/xo_core.toml` judges the drawn core alone: DRC in KLayout and Magic, LVS against `spice/xo_core.spice`, capacitance extraction, and one row, the negative resistance at 16 MHz of the extracted core with C1, C2 and the beta-multiplier's schematic, at least 300 ohm at the five corners. The rows of `signoff/xo16m.toml` simulate the drawn core. `make pex` extracts it with Magic (capacitance only) and writes Magic's netlist again with each group of parallel fingers (one size, one gate, one pair of nets) as one multi-finger device, the form of the schematic, leaving out the dummies whose terminals are all on one net (`tools/merge_fingers.py`). Signoff matches that netlist against the schematic before it simulates it. Finger by finger, a whole-circuit transient ran about five times slower and the whole run would not fit CI's time, and the merged netlist gives the same swing and current to 0.01% (steady at tt). The bias and the squarer are simulated from their schematics, with their wire-load estimates. The planted layout fault `pd_drain_on_xo` moves the bias diode's drain via onto the source array's drain bus, which LVS must refuse.
 
+## Model
+
+`model/xo16m_model.sv` is a real-number model of the whole circuit for Icarus, with the real crystal (Rm 60 ohm, Cm 5 fF, Lm 19.8 mH, C0 2 pF). Each half cycle it moves the crystal's envelope by exp((Rneg - Rm) t / 2Lm). Rneg is the Pierce negative resistance of the pin loads and the core's large-signal transconductance, an EKV small-signal gm that falls with the amplitude, at the bias that the regulator sets from the amplitude through a first-order lag. AGOOD rises and falls at fixed fractions of the model's own equilibrium swing, CLKSQ toggles once the swing passes the squarer's threshold, and the qualifier's RTL gives CLK and READY. The supply current is the core's bias plus the other blocks' currents at the equilibrium.
+
+The parameters come from the command bench `model` at the corner that it is given (`model/fit_model.py`). It drives the crystal's place with a slowly ramped 16 MHz current in xo16m, at three values of IREF, and reads each cycle's fundamental current and bias of the core, the regulator's bias, the pin loads, the comparator current behind AGOOD with the trigger held in each state, and the squarer's first full-swing cycle. It also runs the start-up negative resistance, the bias delay after EN and, for the comparison only, the transistors' steady state. It prints `ready_ms`, from a 1 uV swing with the real crystal, and `swing_err_pct`, the model's equilibrium swing against the transistors' steady swing at that corner. The planted fault `fault_model` types the XO wire-load estimate as 150 pF instead of 150 fF, which the model's READY must miss.
+
+With the real crystal the model puts the AGOOD rise at about 52% of the final swing at tt (183 against 349 mV), where the scaled-crystal `startup` shows about 85%. The model's AGOOD has no lag, while the transistors' detector has its filter and the scaled envelope grows 100 times faster, which is the likely cause. It was not run separately. READY follows 1024 cycles later at about 78% of the final swing.
+
+## Qualifier
+
+`rtl/clkready.sv` is checked in Icarus by two benches (`tb/logic.sh`). `tb/clkready_reset.sv` holds CLKSQ at 0, at 1 and at X, with AGOOD at each level, through and after reset, and counts the outputs that are ever unknown (`unknown_outputs`). `tb/clkready_tb.sv` runs the qualifier inside the model and counts its failures: a normal start, BGOOD falling with CLK high and low, AGOOD falling in mid-count, EN toggling, runts on CLKSQ, and CLKSQ stopped low and high. At every CLK edge it checks that the edge is one of CLKSQ's, that READY is high, and that READY rose on exactly the 1026th qualified edge (two synchroniser edges and the count). The planted fault `fault_logic` makes the gate's latch transparent while CLKSQ is high instead of low, which must fail this bench.
+
+`flow/run.sh` runs the kit's OpenROAD flow (`$FLOW_HOME`) on clkready for sky130hd with `flow/config.mk` and `flow/clkready.sdc`, a 62.5 ns clock on CLKSQ and a 5% derate, and times the routed design at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries. The kit has no fast library above 1.95 V, so the top of the supply range is timed at 1.95 V. AGOOD and BGOOD are false paths, since each enters through its own synchroniser.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), besides ngspice 45 with its `d_cosim` Icarus bridge, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. `make test` runs the project's own tests and then `signoff run` on each configuration in `signoff/`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, each row with its reason, and `make test` prints that list.
@@ -95,7 +110,7 @@ The tests, which set up their Python environment on a fresh machine and end with
 
     make test
 
-Other targets: `make sim CORNER=ss TEMP=-20 VDD=1.62` runs the block benches at that process and condition. `make layout` draws the core into build/layout/xo_core.gds and its LEF, `make lvs` runs the sign-off LVS of the drawn core and `make pex` writes Magic's extracted netlist to build/extracted/xo_core.spice and the merged one that the whole-circuit rows simulate to build/layout/xo_core_extracted.spice. `make model` and `make datasheet` say what is not built yet and exit non-zero.
+Other targets: `make sim CORNER=ss TEMP=-20 VDD=1.62` runs the block benches at that process and condition. `make layout` draws the core into build/layout/xo_core.gds and its LEF, `make lvs` runs the sign-off LVS of the drawn core and `make pex` writes Magic's extracted netlist to build/extracted/xo_core.spice and the merged one that the whole-circuit rows simulate to build/layout/xo_core_extracted.spice. `make model` runs the model bench at tt into build/model, `make logic` the qualifier's reset test and self-checking bench in Icarus, and `make flow` the OpenROAD flow of the qualifier. `make datasheet` writes doc/datasheet.rst and its curves from a whole sign-off run (made first when build/signoff holds none) and from sweeps of `steady` over supply and temperature.
 
 ## Benches
 
@@ -105,11 +120,15 @@ Other targets: `make sim CORNER=ss TEMP=-20 VDD=1.62` runs the block benches at 
 | steady | xo16m with the scaled crystal (Rm 60 ohm, or 120 ohm for the lossy rows), started below the AGOOD release level | swing_mv, idd_ua, the current of the transconductor (idd_core_ua), of the rest of the core cell (idd_regulator_ua), of the bias and of the squarer, duty_pct, rise_ns, fall_ns, ripple_pct, xo_margin_mv at the end and xo_margin_growth_mv over the run, agood_ok |
 | no_crystal | xo16m and clkready, motional arm removed, C0 kept, EN rising, 30 us | agood_peak_pct and clk_peak_pct, the largest excursion in percent of the supply, printed only with BGOOD high at the end |
 | negres_core | extracted xo_core with C1, C2, C0 and the beta-multiplier's schematic (signoff/xo_core.toml) | rneg_ohm |
-| jitter | squarer fed at 300 mV through the XO node's impedance | jitter_ps, an estimate from .noise |
-| bias_start | beta_multiplier with its loads, supply ramps of 1 us and 1 ms | start_us |
-| squarer_start | squarer from power-up | settle_us, duty_pct, rise_ns, fall_ns |
+| jitter | squarer and beta_multiplier, fed at 300 mV through the XO node's impedance | jitter_ps, an estimate from .noise with the bias's noise in it |
+| bias_start | beta_multiplier with the regulator's mirror on IREF and the squarer on IBSQ, supply ramps of 1 us and 1 ms | start_us, iref_ua, ibsq_ua |
+| squarer_start | squarer and beta_multiplier from power-up | settle_us, duty_pct, rise_ns, fall_ns |
+| squarer_swing | squarer and beta_multiplier fed a sine of 200 and of 500 mV peak at XO | duty_200_pct, duty_500_pct, their edges and currents |
 | startup | xo16m and clkready (Icarus through d_cosim), scaled crystal at 1 uV, EN rising | ready_us, agood_edges, agood_at_pct, overshoot_pct, xo_margin_mv, xo_margin_growth_mv |
 | power_ramp | as startup, with EN tied to VDD and a 20 us supply ramp | ready_us, clk_edges_before_ready |
 | supply | steady at 1.62, 1.8 and 1.98 V | deviation_pct |
+| model | command bench: quasi-static runs of xo16m, the fit, the model with the real crystal in Icarus, and steady for the comparison | ready_ms, swing_err_pct, and the fitted parameters |
+| logic | command bench: tb/clkready_reset.sv and tb/clkready_tb.sv in Icarus | unknown_outputs, failures |
+| flow | command bench: the kit's OpenROAD flow on clkready for sky130hd, slow and fast corners, 5% derate | setup and hold slack at both corners, route_violations |
 
 The scaled crystal divides Lm by 100 and multiplies Cm by 100, which keeps the series frequency, Rm and the amplitude equilibrium but makes the envelope 100 times faster. Its inductor carries its initial current from a bench source that holds it through the operating point and lets go with a 1 ns edge. The drain margin and the transconductor's current are read from a copy of the transconductor in the bench, driven by v(XI) and v(XO), because the extracted core's devices are renumbered. The figures of `steady`, `startup`, `power_ramp` and `supply` are computed from the waveforms by `benches/wave.py`, which has its own tests in `tests/`.
