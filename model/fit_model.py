@@ -133,7 +133,7 @@ def state_pattern(stop):
     return " ".join(f"{time:.9g} {{{level}*vdd}}" for time, level in points)
 
 
-def locus_deck(netlist, iref_step, ramp, c_xi, held):
+def locus_deck(netlist, iref_step, ramp, c_xi, held, output):
     """The motional arm as a current source whose amplitude ramps from zero. With held set, the
     AGOOD comparator's node is held at mid-supply and the Schmitt trigger's output node is
     forced high and low in turn, so that the comparator's current gives the static set level
@@ -190,7 +190,7 @@ linearize {vectors} icore
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata locus.txt {vectors} icore
+wrdata {output} {vectors} icore
 .endc
 .end
 """
@@ -204,18 +204,29 @@ def steady_deck():
     return deck_head("xo16m model bench, transistor steady state, scaled crystal") + body
 
 
-def run_deck(name, text):
+def run_decks(decks):
+    """Run each (name, text) deck in its own ngspice, side by side, and return their logs by name."""
     folder = os.path.abspath(os.environ["SIGNOFF_DIR"])
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    with open(os.path.join(folder, f"{name}.log"), "w") as log:
-        status = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
-    with open(os.path.join(folder, f"{name}.log")) as handle:
-        output = handle.read()
-    if status != 0 or re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE):
-        raise BenchError(f"{name}: ngspice failed, see {name}.log")
-    return output
+    running = {}
+    for name, text in decks:
+        path = os.path.join(folder, f"{name}.sp")
+        with open(path, "w") as handle:
+            handle.write(text)
+        with open(os.path.join(folder, f"{name}.log"), "w") as log:
+            running[name] = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=log,
+                                             stderr=subprocess.STDOUT)
+    statuses = {name: process.wait() for name, process in running.items()}
+    outputs = {}
+    for name, status in statuses.items():
+        with open(os.path.join(folder, f"{name}.log")) as handle:
+            outputs[name] = handle.read()
+        if status != 0 or re.search(r"^\s*error", outputs[name], re.IGNORECASE | re.MULTILINE):
+            raise BenchError(f"{name}: ngspice failed, see {name}.log")
+    return outputs
+
+
+def run_deck(name, text):
+    return run_decks([(name, text)])[name]
 
 
 def printed(output, name):
@@ -501,12 +512,12 @@ def main():
     rneg_start = printed(negres, "rneg_ohm")
     c_xi = printed(negres, "c_xi_pf") * 1e-12
     bias_delay = printed(run_deck("enable", enable_deck()), "bias_delay_us") * 1e-6
-    runs = {}
-    for name, step in IREF_STEPS.items():
-        run_deck(f"locus_{name}", locus_deck(netlist, step, RAMP[name], c_xi, name == "nominal"))
-        os.replace(os.path.join(folder, "locus.txt"), os.path.join(folder, f"locus_{name}.txt"))
-        runs[name] = cycle_figures(read_columns(os.path.join(folder, f"locus_{name}.txt")))
-    run_deck("steady", steady_deck())
+    # the three loci and the steady state do not depend on each other
+    decks = [(f"locus_{name}",
+              locus_deck(netlist, step, RAMP[name], c_xi, name == "nominal", f"locus_{name}.txt"))
+             for name, step in IREF_STEPS.items()]
+    run_decks(decks + [("steady", steady_deck())])
+    runs = {name: cycle_figures(read_columns(os.path.join(folder, f"locus_{name}.txt"))) for name in IREF_STEPS}
     swing_tran = transistor_swing(folder)
 
     # transconductor
