@@ -52,25 +52,38 @@ The netlists are written by hand, with the reason for each size beside its devic
 
 ## Results
 
-The figures below come from `signoff sim` runs of `negres`, `steady` (Rm 60 and 120 ohm) and `startup` at the five corners, made outside CI on this machine with the circuit of commit 851e3db, on the schematic of the core with the wire-load estimates that it carried before it was drawn. The whole sign-off run simulates the same rows on the core's schematic without those estimates. Worst means the worst over the five corners (tt, ss_hot and ss_cold at 1.62 V with high passives, ff_cold and ff_hot at 1.98 V with low passives).
+The figures below are those of one run of `.ci/run` (`make test`) on a clean clone of commit 258a808 on this machine, which ended in SIGNOFF PASS for both configurations. Worst is the worst over the five corners (tt; ss_hot and ss_cold at 1.62 V with high passives; ff_cold and ff_hot at 1.98 V with low passives), or over 16 mismatch samples at tt where the row says so. The source says what was simulated: the extracted core (the drawn core from Magic's extraction, with the bias and the squarer as schematics with their wire-load estimates), the schematics of the bias and the squarer alone, the behavioural model, or the qualifier's RTL and routed netlist. Signoff's own table calls every transistor row "on the schematic". The netlist of each whole-circuit run (its cells.spice, headed "xo_core, extracted by the project") is the extracted core.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Negative resistance at 16 MHz, start-up bias | at least 300 ohm | 594 ohm | ss_cold | met |
-| Peak swing at XI | 200 to 500 mV | 282.8 to 426.5 mV | ss_cold, ff_hot | met |
-| Peak swing at XI, crystal of 120 ohm | 200 to 500 mV | 243.1 to 390.0 mV | ss_cold, ff_hot | met |
-| Supply current at 1.8 V and 27 C | at most 250 uA | 125.7 uA | ff | met |
-| Duty cycle at CLKSQ, crystal of 60 and 120 ohm | 45 to 55% | 46.3% | ss_cold, 120 ohm | met |
-| CLKSQ rise and fall, 20 to 80%, 100 fF | at most 1 ns | 0.35 ns, 0.31 ns | ss_cold, ss_hot | met |
-| Envelope ripple in steady state | at most 2% | 0.31% | ff_cold | met |
-| Drain margin at the end of the run | at least 50 mV | 124 mV | ff_hot | met |
-| AGOOD rise, share of the final swing in `startup` | 75 to 95% | 78.9 to 89.6% | ff_hot, ss_cold | met |
-| Clock-ready, scaled crystal | at most 100 us | 79.9 us (72.3 us at tt) | ss_cold | met |
-| Current at ff_cold and 1.8 V (stretch) | at most 80 uA | 109.0 uA | ff_cold | missed |
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| Negative resistance at 16 MHz, start-up bias | at least 300 ohm | 576 ohm | ss_cold | extracted core | met |
+| Peak swing at XI | 200 to 500 mV | 281.5 to 425.2 mV | ss_cold, ff_hot | extracted core | met |
+| Peak swing at XI, 16 samples | 200 to 500 mV | 339.7 to 359.0 mV | tt | extracted core | met |
+| Peak swing at XI, crystal of 120 ohm | 200 to 500 mV | 240.7 to 388.7 mV | ss_cold, ff_hot | extracted core | met |
+| Supply current at 1.8 V and 27 C | at most 250 uA | 119.8 uA | ff | extracted core | met |
+| Duty cycle at CLKSQ | 45 to 55% | 49.5% | ss_hot | extracted core | met |
+| Duty cycle at CLKSQ, 16 samples | 45 to 55% | 48.7% | tt | extracted core | met |
+| Duty cycle, squarer fed 200 and 500 mV | 45 to 55% | 51.1%, 50.8% | ss_cold | schematic | met |
+| CLKSQ rise and fall, 20 to 80%, 100 fF | at most 1 ns | 0.47 ns, 0.48 ns | ss_cold, ss_hot | extracted core | met |
+| Envelope ripple in steady state | at most 2% | 0.81% | ff_cold | extracted core | met |
+| Drain margin at the end of the run | at least 50 mV | 139 mV | ff_hot | extracted core | met |
+| Added squarer jitter, estimate from .noise | at most 10 ps | 9.29 ps | ss_cold | schematic | met |
+| Bias start-up | at most 20 us | 4.41 us | ss_cold | schematic | met |
+| Squarer settling | at most 20 us | 15.0 us | ss_cold | schematic | met |
+| Clock-ready, scaled crystal | at most 100 us | 82.0 us (73.3 us at tt) | ss_cold | extracted core | met |
+| Clock-ready after a supply ramp, EN high | at most 100 us | 79.7 us | ss_cold | extracted core | met |
+| AGOOD and CLK with no crystal, peak | at most 10% of VDD | 0.07%, 0% | ss_hot | extracted core | met |
+| Clock-ready, real crystal | at most 4 ms | 0.998 ms | ss_cold | model | met |
+| Model against transistors, swing | at most 10% | 0.30% | ff_cold | model and extracted core | met |
+| Qualifier bench failures, unknown outputs after reset | 0 | 0, 0 | | RTL in Icarus | met |
+| Setup and hold slack, slow corner, 5% derate | at least 0 ns | 29.416 ns, 0.205 ns | | routed netlist | met |
+| Setup and hold slack, fast corner, 5% derate | at least 0 ns | 30.829 ns, 0.124 ns | | routed netlist | met |
+| Detailed-route violations | 0 | 0 | | routed netlist | met |
+| Current at ff_cold and 1.8 V (stretch) | at most 80 uA | 102.1 uA | ff_cold | extracted core | missed |
 
-With a crystal of 120 ohm AGOOD rises and stays high at every corner. The steady current divides at tt as 61.5 uA in the transconductor, 12.7 uA in the rest of the core cell (regulator and follower), 20.8 uA in the bias and 23.1 uA in the squarer. The stretch current is missed mainly in the squarer, which draws 39.7 uA at ff_cold and 1.98 V. The drain margin during growth on the scaled crystal is negative at tt, ss_hot, ff_cold and ff_hot (down to -224 mV at ff_hot), for about 1 us, and positive at ss_cold, as the design review table explains. The squarer, the bias and their benches are unchanged from the first cut, and the rows that are not built stand in `signoff/pending`, each with its reason.
+AGOOD rises once in `startup` at every corner, stays high in `steady` at every corner, over 16 samples and with a crystal of 120 ohm, and no CLK edge comes before READY on a supply ramp. The four planted faults (the beta-multiplier's start-up gate, the layout's bias-diode drain, the model's XO wire load and the logic's latch polarity) were each caught in that run. The steady current divides at tt as 66.6 uA in the transconductor, 12.7 uA in the rest of the core cell, 10.5 uA in the bias and 23.8 uA in the squarer. The stretch current is out of reach with this core, because the transconductor alone draws up to 83.8 uA at ff_cold (at 1.98 V), more than the 80 uA goal for the whole circuit. The drain margin during growth on the scaled crystal is negative at tt, ss_hot, ff_cold and ff_hot for about 1 us, and positive at ss_cold, as the design review table explains. The start-up runs, mismatch samples and crystal range made outside CI on the extracted core are in `doc/extracted_runs.rst`, and the datasheet is `doc/datasheet.rst`.
 
-The earlier start-up plot below is from the first cut at tt (commit 324689c) and was not redrawn for this circuit.
+The start-up plot below is the `startup` run at tt of the run above, drawn by `tools/plot_startup.py` as `make startup` draws it. The datasheet's plots are drawn from the same run.
 
 ![Start-up at tt](doc/startup.png)
 
