@@ -94,8 +94,12 @@ def corner_values(values, name):
 
 
 def sample_range(values, name):
-    numbers = [number for where, number, _ in values.get(name, []) if "sample" in where]
-    return (min(numbers), max(numbers)) if numbers else None
+    """Least and greatest over the mismatch samples, and the corners that they were drawn at."""
+    found = [(where.split()[0], number) for where, number, _ in values.get(name, []) if "sample" in where]
+    if not found:
+        return None
+    numbers = [number for _, number in found]
+    return min(numbers), max(numbers), sorted({corner for corner, _ in found})
 
 
 def need(values, name):
@@ -180,6 +184,16 @@ def commit():
         return "an uncommitted tree"
 
 
+def run_name():
+    """DATASHEET_RUN names a run made elsewhere, for example in a clean clone by CI."""
+    return os.environ.get("DATASHEET_RUN") or f"one `signoff run` of signoff/xo16m.toml on commit {commit()}"
+
+
+def sweeps_name():
+    """DATASHEET_SWEEPS says where the sweeps ran, when that is not this tree."""
+    return os.environ.get("DATASHEET_SWEEPS") or f"on commit {commit()}"
+
+
 def read_scaled(path):
     figures = {}
     with open(path) as source:
@@ -224,8 +238,8 @@ def write(run, supply_values, temperature_values, scaled, target, curves):
         "at every corner and supply. A squarer turns XO into CLKSQ, and a qualifier releases CLK 1024 CLKSQ "
         "cycles after the regulator asserts AGOOD.",
         "",
-        f"The figures below come from one `signoff run` of signoff/xo16m.toml on commit {commit()}, and the "
-        "curves from `signoff sim` sweeps of steady at tt on the same tree. Each row names its source: the "
+        f"The figures below come from {run_name()}, and the curves from `signoff sim` sweeps of steady at tt "
+        f"{sweeps_name()}. Each row names its source: the "
         "extracted core (the drawn core from Magic's extraction, with the bias and the squarer as "
         "schematics), the schematic, the behavioural model, or the qualifier's RTL and routed netlist. Minimum "
         "and maximum are over the five corners (tt; ss at 1.62 V, -20 and 85 C with high passives; ff at "
@@ -274,10 +288,15 @@ def write(run, supply_values, temperature_values, scaled, target, curves):
                    [characteristic(values, rows, name, text, drawn) for name, text in characteristics])
     mismatch = [(name, sample_range(values, name)) for name in ("swing_mismatch", "duty_mismatch")]
     notes = [f"{rows[name]['about']}: {low:.4g} to {high:.4g} {rows[name].get('unit', '')} over "
-             f"{rows[name]['samples']} samples at each corner" for name, span in mismatch if span
-             for low, high in [span]]
+             f"{rows[name]['samples']} samples at {', '.join(corners)}" for name, span in mismatch if span
+             for low, high, corners in [span]]
     if notes:
         lines += ["Mismatch: " + "; ".join(notes) + ".", ""]
+    rneg = need(values, "rneg")
+    weakest = min(rneg, key=rneg.get)
+    lines += [f"The negative resistance is simulated at each corner's own temperature and resistor corner, so its "
+              f"worst case ({rneg[weakest]:.0f} ohm at {weakest}) includes the temperature coefficient of "
+              "res_high_po and the drift of the constant-gm bias with temperature.", ""]
 
     lines += ["Current of each block", "---------------------", "",
               "The steady current divides as below at each corner's own supply and temperature "
