@@ -100,7 +100,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - R3-4
      - The duty cycle sits 1.1 to 1.7 points below 50% and moves with the XO waveform.
      - Serious
-     - The plain second stage tripped at another level than the one about which the current-limited first stage swings its output, so the slewing edges of that output crossed it late on one side and early on the other (48.6 to 49.8% on a pure sine over the corners). The second stage now has the first stage's structure. A pure sine now gives 50.4 to 51.1%. On the oscillator the duty cycle is 49.8% at tt in ``steady``, so about 0.8 points move with the oscillator's own waveform, which a pure sine does not have.
+     - The plain second stage tripped at another level than the one about which the current-limited first stage swings its output, so the slewing edges of that output crossed it late on one side and early on the other (48.6 to 49.8% on a pure sine over the corners). The second stage now has the first stage's structure. A pure sine now gives 50.4 to 51.1%. On the oscillator the duty cycle is 49.8% at tt in ``steady``, so about 0.8 points move with the oscillator's own waveform, which a pure sine does not have. With a crystal of 120 ohm, for which the core carries more current, the duty cycle is 47.5 to 48.6% over the corners, and no row judges it.
      - The project rows ``duty_200`` and ``duty_500`` (``squarer_swing``, a sine of 200 and 500 mV peak at XO at every corner), and ``duty`` with ``duty_mismatch``.
    * - R3-5
      - The transconductor's drain leaves saturation during growth on the scaled crystal at the fast corners.
