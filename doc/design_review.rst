@@ -111,7 +111,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - 56 uA of the 109 uA at tt are spent outside the core.
      - Minor
      - ``steady`` prints the current of the transconductor, the rest of the core cell, the bias and the squarer (``idd_core_ua``, ``idd_regulator_ua``, ``idd_bias_ua``, ``idd_squarer_ua``). The beta-multiplier's branches were cut to a quarter (1.25 uA in the reference pair, L = 2 um) and IBSQ to 2.5 uA, which took the bias from 20.8 to 10.5 uA at tt with IREF within 2% of its old value at every corner. Halving the squarer's trip-point current as well gave 10.56 ps of jitter at ss_cold, over the 10 ps row, so the squarer keeps its current (23.8 uA at tt). At tt the steady current is now 113.4 uA on the extracted core, of which 66.4 uA are the transconductor's.
-     - ``steady`` at every corner. The stretch row ``idd_fast_cold`` stays missed.
+     - ``steady`` at every corner. The stretch row ``idd_fast_cold`` stays missed (102.1 uA at ff_cold and 1.8 V) and stands in the pending list, because the transconductor alone draws up to 83.8 uA at ff_cold.
    * - R3-7
      - No bench measures what the behavioural model needs.
      - Serious for the model rows

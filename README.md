@@ -81,7 +81,7 @@ The figures below are those of one run of `.ci/run` (`make test`) on a clean clo
 | Detailed-route violations | 0 | 0 | | routed netlist | met |
 | Current at ff_cold and 1.8 V (stretch) | at most 80 uA | 102.1 uA | ff_cold | extracted core | missed |
 
-With a crystal of 120 ohm, for which the core carries about 50 uA more at tt, the duty cycle, which no row judges, is 47.5% (ss_hot) to 48.6% (ff_cold). AGOOD rises once in `startup` at every corner, stays high in `steady` at every corner, over 16 samples and with a crystal of 120 ohm, and no CLK edge comes before READY on a supply ramp. The four planted faults (the beta-multiplier's start-up gate, the layout's bias-diode drain, the model's XO wire load and the logic's latch polarity) were each caught in that run. The steady current divides at tt as 66.6 uA in the transconductor, 12.7 uA in the rest of the core cell, 10.5 uA in the bias and 23.8 uA in the squarer. The stretch current is out of reach with this core, because the transconductor alone draws up to 83.8 uA at ff_cold (at 1.98 V), more than the 80 uA goal for the whole circuit. The drain margin during growth on the scaled crystal is negative at tt, ss_hot, ff_cold and ff_hot for about 1 us, and positive at ss_cold, as the design review table explains. The start-up runs, mismatch samples and crystal range made outside CI on the extracted core are in `doc/extracted_runs.rst`, and the datasheet is `doc/datasheet.rst`.
+With a crystal of 120 ohm, for which the core carries about 50 uA more at tt, the duty cycle, which no row judges, is 47.5% (ss_hot) to 48.6% (ff_cold). AGOOD rises once in `startup` at every corner, stays high in `steady` at every corner, over 16 samples and with a crystal of 120 ohm, and no CLK edge comes before READY on a supply ramp. The four planted faults (the beta-multiplier's start-up gate, the layout's bias-diode drain, the model's XO wire load and the logic's latch polarity) were each caught in that run. The steady current divides at tt as 66.6 uA in the transconductor, 12.7 uA in the rest of the core cell, 10.5 uA in the bias and 23.8 uA in the squarer. The stretch current is out of reach with this core, because the transconductor alone draws up to 83.8 uA at ff_cold (at 1.98 V), more than the 80 uA goal for the whole circuit. The row stands in `signoff/pending` with its figure and the two recorded attempts. The drain margin during growth on the scaled crystal is negative at tt, ss_hot, ff_cold and ff_hot for about 1 us, and positive at ss_cold, as the design review table explains. The start-up runs, mismatch samples and crystal range made outside CI on the extracted core are in `doc/extracted_runs.rst`, and the datasheet is `doc/datasheet.rst`.
 
 The start-up plot below is the `startup` run at tt of the run above, drawn by `tools/plot_startup.py` as `make startup` draws it. The datasheet's plots are drawn from the same run.
 
