@@ -4,9 +4,12 @@ xo16m with no crystal, the amplitude-good flag and the qualified clock must stay
 .param ten=2u
 
 VDD vdd 0 {vdd}
+Vcore vdd vdd_core 0
+Vbias vdd vdd_bias 0
+Vsquarer vdd vdd_squarer 0
 VEN en_drive 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
 Ren en_drive en 1k
-X1 xi xo en clksq agood bgood vdd 0 xo16m
+X1 xi xo en clksq agood bgood vdd_core vdd_bias vdd_squarer 0 xo16m_rails
 Cclk clksq 0 100f
 Cagood agood 0 5f
 
@@ -24,7 +27,7 @@ Cclk_out clk 0 100f
 Cready ready 0 10f
 
 .tran 1n 30u 0 5n
-.save v(xi) v(xo) v(agood) v(bgood) v(clk) v(ready) v(vdd)
+.save v(xi) v(xo) v(agood) v(bgood) v(clk) v(ready) v(vdd) i(vdd) i(vsquarer)
 
 .control
 set num_threads=1
@@ -36,6 +39,11 @@ let clk_max = vecmax(abs(v(clk)))
 let ready_max = vecmax(abs(v(ready)))
 meas tran bgood_end find v(bgood) at=30u
 meas tran xi_pp pp v(xi) from=20u to=30u
+* supply current with the core at its start-up bias
+meas tran idd_mean avg i(vdd) from=25u to=30u
+meas tran idd_squarer_mean avg i(vsquarer) from=25u to=30u
+let idd_ua = -1e6*idd_mean
+let idd_squarer_ua = 1e6*idd_squarer_mean
 let agood_peak_pct = 100*agood_max/supply
 let clk_peak_pct = 100*clk_max/supply
 let ready_peak_pct = 100*ready_max/supply
@@ -48,6 +56,8 @@ echo "ready_peak_pct = $&ready_peak_pct"
 if bgood_end_pct > 90
   echo "agood_peak_pct = $&agood_peak_pct"
   echo "clk_peak_pct = $&clk_peak_pct"
+  echo "idd_ua = $&idd_ua"
+  echo "idd_squarer_ua = $&idd_squarer_ua"
 else
   echo "error: bgood is not high at the end of the run"
 end

@@ -494,6 +494,30 @@ def run_model(folder, limit=MODEL_LIMIT, overrides=None, trace=None):
     return ran.stdout
 
 
+def ready_swing_pct(output):
+    """Swing at READY in percent of the model's final swing, from the model run's log."""
+    final = printed(output, "final_swing_mv")
+    if not final > 0:
+        raise BenchError(f"the model's final swing is {final:g} mV")
+    return 100.0 * printed(output, "ready_swing_mv") / final
+
+
+def rneg_error_pct(model, transistors):
+    """Distance of the model's start-up negative resistance from the transistors', in percent of
+    the latter."""
+    if not transistors > 0:
+        raise BenchError(f"the transistors' start-up negative resistance is {transistors:g} ohm")
+    return 100.0 * abs(model - transistors) / transistors
+
+
+def check_equilibrium(output, swing_eq, tolerance=0.005):
+    """The start-up negative resistance and the equilibrium above use copies of the model's
+    equations, so the model's own equilibrium must agree with the copy's."""
+    model = 1e-3 * printed(output, "equilibrium_mv")
+    if abs(model - swing_eq) > tolerance * swing_eq:
+        raise BenchError(f"the model's equilibrium is {1e3 * model:.6g} mV, its copy here gives {1e3 * swing_eq:.6g} mV")
+
+
 def transistor_swing(folder):
     columns = read_columns(os.path.join(folder, "steady.txt"))
     time, xi = columns["time"], columns["v(xi)"]
@@ -577,10 +601,12 @@ def main():
     with open(os.path.join(folder, "model_run.log"), "w") as handle:
         handle.write(output)
     swing_model = printed(output, "final_swing_mv") * 1e-3
+    check_equilibrium(output, swing_eq)
 
     figures = {
         "rneg_start_ohm": rneg_start,
         "rneg_model_start_ohm": rneg_model_start,
+        "rneg_err_pct": rneg_error_pct(rneg_model_start, rneg_start),
         "rneg_at_swing_ohm": rneg_direct,
         "c_xi_pf": 1e12 * parameters["C1_F"],
         "c_xo_pf": 1e12 * parameters["C2_F"],
@@ -597,8 +623,9 @@ def main():
         "reg_fit_rms_ua": 1e6 * reg_rms,
         "agood_set_mv": 1e3 * set_level,
         "agood_release_mv": 1e3 * release_level,
-        "agood_set_pct": 100.0 * parameters["AGOOD_SET_FRACTION"],
-        "agood_release_pct": 100.0 * parameters["AGOOD_RELEASE_FRACTION"],
+        # against the transistors' own steady swing, while the model's fractions are of its equilibrium
+        "agood_set_pct": 100.0 * set_level / swing_tran,
+        "agood_release_pct": 100.0 * release_level / swing_tran,
         "bias_delay_us": 1e6 * bias_delay,
         "squarer_threshold_mv": 1e3 * parameters["SQUARER_THRESHOLD_V"],
         "idd_model_ua": printed(output, "final_idd_ua"),
@@ -610,6 +637,7 @@ def main():
     ready = re.findall(r"^ready_us = (\S+)", output, re.MULTILINE)
     if ready:
         figures["ready_ms"] = float(ready[0]) * 1e-3
+        figures["ready_swing_pct"] = ready_swing_pct(output)
     else:
         figures["ready_ms"] = 1e3 * (MODEL_LIMIT - MODEL_ENABLE)
         print(f"READY did not rise within {1e3 * MODEL_LIMIT:g} ms of model time; ready_ms is a lower bound")

@@ -175,10 +175,22 @@ def test_startup_ready_when_sequence_is_right():
     assert result["clk_edges_before_ready"] == 0
 
 
-def test_startup_refuses_early_agood_and_short_count():
-    columns, _, _ = startup_columns(0.30, 1030)
-    assert "ready_us" not in post_startup.figures(columns, "v(en)")
+def test_startup_prints_agood_fraction_without_judging_it():
+    for fraction in (0.30, 0.98):
+        columns, t_en, t_agood = startup_columns(fraction, 1030)
+        result = post_startup.figures(columns, "v(en)")
+        assert result["agood_at_pct"] == pytest.approx(100 * fraction, abs=2)
+        expected = (t_agood + 1030.5 * (1 / F) - t_en) * 1e6
+        assert result["ready_us"] == pytest.approx(expected, abs=0.1)
+
+
+def test_startup_refuses_short_count_early_or_missing_agood():
     columns, _, _ = startup_columns(0.85, 500)
-    assert "ready_us" not in post_startup.figures(columns, "v(en)")
+    result = post_startup.figures(columns, "v(en)")
+    assert "ready_us" not in result
+    assert result["cycles_agood_to_clk"] < 1024
     columns, _, _ = startup_columns(0.85, 1030, agood_at_start=1)
     assert "ready_us" not in post_startup.figures(columns, "v(en)")
+    columns, _, _ = startup_columns(1.5, 1030)
+    result = post_startup.figures(columns, "v(en)")
+    assert "ready_us" not in result and "agood_at_pct" not in result

@@ -1,0 +1,58 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+import fit_model  # noqa: E402
+
+LOG = """bgood_us = 4.1
+agood_us = 880.2
+ready_us = 944.3
+ready_swing_mv = {ready}
+final_swing_mv = {final}
+final_idd_ua = 112.0
+"""
+
+
+def test_ready_swing_known_ratio():
+    assert fit_model.ready_swing_pct(LOG.format(ready=272.0, final=340.0)) == pytest.approx(80.0)
+    assert fit_model.ready_swing_pct(LOG.format(ready=340.0, final=272.0)) == pytest.approx(125.0)
+
+
+def test_ready_swing_needs_both_lines():
+    with pytest.raises(fit_model.BenchError):
+        fit_model.ready_swing_pct(LOG.format(ready=272.0, final=340.0).replace("final_swing_mv", "final_mv"))
+    with pytest.raises(fit_model.BenchError):
+        fit_model.ready_swing_pct(LOG.format(ready="nan", final=340.0))
+    with pytest.raises(fit_model.BenchError):
+        fit_model.ready_swing_pct(LOG.format(ready=272.0, final=0.0))
+    with pytest.raises(fit_model.BenchError):
+        fit_model.ready_swing_pct("")
+
+
+def test_rneg_error_either_side():
+    assert fit_model.rneg_error_pct(605.0, 550.0) == pytest.approx(10.0)
+    assert fit_model.rneg_error_pct(550.0, 605.0) == pytest.approx(100 * 55 / 605)
+    assert fit_model.rneg_error_pct(300.0, 600.0) == pytest.approx(50.0)
+
+
+def test_rneg_error_refuses_no_start():
+    with pytest.raises(fit_model.BenchError):
+        fit_model.rneg_error_pct(605.0, 0.0)
+    with pytest.raises(fit_model.BenchError):
+        fit_model.rneg_error_pct(605.0, -120.0)
+
+
+def test_equilibrium_copy_must_agree():
+    log = "equilibrium_mv = 349.1\n"
+    fit_model.check_equilibrium(log, 0.3492)
+    fit_model.check_equilibrium("equilibrium_mv = 0\n", 0.0)
+    with pytest.raises(fit_model.BenchError):
+        fit_model.check_equilibrium(log, 0.3600)
+    with pytest.raises(fit_model.BenchError):
+        fit_model.check_equilibrium(log, 0.3400)
+    with pytest.raises(fit_model.BenchError):
+        fit_model.check_equilibrium("equilibrium_mv = 0\n", 0.3492)
+    with pytest.raises(fit_model.BenchError):
+        fit_model.check_equilibrium("", 0.3492)
