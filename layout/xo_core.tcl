@@ -323,9 +323,11 @@ rect m4 [expr {$xrb2 - 0.25}] 22.3 [expr {$xrb2 + 0.25}] 25.2
 # regulator part, cell regulator: every device of vittoz_regulator but XMpd, which sits in the pierce
 # source array. Origin on the joining edge, y as in the pierce part.
 
-# finger patterns, row 0 then row 1, both read from the left
+# finger patterns, row 0 then row 1, both read from the left. The second nmos row is the first
+# reversed, with one rest finger given to the hysteresis sink and one threshold finger left as a
+# dummy.
 set regulator_pmos_pattern {dummy detg det rep detg det rep detg detg det rep detg det rep detg dummy dummy detg rep det detg rep det dummy detg rep det detg rep det detg dummy}
-set regulator_nmos_pattern {dummy ref ib ith ir ref ib ith ref ib ref ib ir ith ref ib ref ib ith ir ref ib ith ref ib ref ib ir ith ref ib dummy dummy ib ref ith ir ib ref ib ref ith ib ref ihys ith ib ref ib ref ith ir ib ref ib ref ith ib ref ir ith ib ref dummy}
+set regulator_nmos_pattern {dummy ref ib ith ir ref ib ith ref ib ith ref ib ir ith ref ib ref ib ith ir ref ib ith ref ib ith ref ib ir ith ref ib dummy dummy ib ref ith ir ib ref ith ib ref ith ib ref ihys ith ib ref ib ref dummy ir ib ref ith ib ref ith ib ref ir ith ib ref dummy}
 
 # capacitor columns, both rows alike
 set regulator_mim_pattern {dummy Ca Cc Ca Cc Ca dummy}
@@ -338,8 +340,8 @@ set regulator_pins {
     VDD {metal1 0 41.3 0.5 41.9}
     P {metal3 0 44.05 0.5 44.55}
     VBP {metal2 0 47.1 0.5 47.5}
-    EN {metal2 90.5 29.95 91.0 30.25}
-    AGOOD {metal2 90.5 32.05 91.0 32.35}
+    EN {metal2 95.64 29.95 96.14 30.25}
+    AGOOD {metal2 95.64 32.05 96.14 32.35}
 }
 
 proc regulator_devices {} {
@@ -360,10 +362,8 @@ proc regulator_devices {} {
     # trigger, inverter and enable devices, nmos gates up and pmos gates down
     device regulator_n05 sky130_fd_pr__nfet_01v8 {w 0.5 l 0.15 nf 1 guard 0 topc 1 botc 0}
     device regulator_n1 sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1 guard 0 topc 1 botc 0}
-    device regulator_n42 sky130_fd_pr__nfet_01v8 {w 0.42 l 1 nf 1 guard 0 topc 1 botc 0}
     device regulator_p1 sky130_fd_pr__pfet_01v8 {w 1 l 0.15 nf 1 guard 0 topc 0 botc 1}
     device regulator_p2 sky130_fd_pr__pfet_01v8 {w 2 l 0.15 nf 1 guard 0 topc 0 botc 1}
-    device regulator_p42 sky130_fd_pr__pfet_01v8 {w 0.42 l 1 nf 1 guard 0 topc 0 botc 1}
 }
 
 proc regulator_stack {x y} {
@@ -455,7 +455,7 @@ proc regulator {} {
 
     # floor plan, in bands from the bottom: capacitor array; pmos array, resistors, trigger and
     # its filter; nmos mirror array; the vr, comparator and core bias capacitors
-    set right 91.0
+    set right 96.14
     set xm0 6.33
     set mpitch 13.0
     set ym {6.2 17.6}
@@ -647,15 +647,14 @@ proc regulator {} {
         44.0 {} {regulator_p1 VBP VDD EN}
         46.0 {regulator_n05 N1 SN CF} {regulator_p1 N1 SP CF}
         48.0 {regulator_n05 SN VSS CF} {regulator_p1 SP VDD CF}
-        50.5 {regulator_n42 VDD SN N1} {regulator_p42 SP VSS N1}
+        50.5 {} {regulator_p1 SP VSS N1}
         53.0 {regulator_n1 AGOOD VSS N1} {regulator_p2 AGOOD VDD N1}
         55.0 {regulator_n1 C H N1} {}
     }
     # gate pad edge, strip offset and strip extent of each cell
     set shapes {
         regulator_n05 {0.485 0.22 -0.405 0.095} regulator_n1 {0.735 0.22 -0.655 0.345}
-        regulator_n42 {0.445 0.645 -0.365 0.055} regulator_p1 {-0.755 0.22 -0.32 0.68}
-        regulator_p2 {-1.255 0.22 -0.82 1.18} regulator_p42 {-0.465 0.645 -0.03 0.39}
+        regulator_p1 {-0.755 0.22 -0.32 0.68} regulator_p2 {-1.255 0.22 -0.82 1.18}
     }
     set ygate_n 28.9
     set ygate_p 32.75
@@ -712,7 +711,7 @@ proc regulator {} {
         dict lappend reach $net $x
     }
     foreach {net kind target} [list IREF n [expr {$yn + 1.5}] H n $yhys \
-        VDD n $ytap_p VSS p $yvss VBP p $yvbp] {
+        VSS p $yvss VBP p $yvbp] {
         lassign [dict get $stacks $net $kind] x y
         regulator_link $x $y $target
         via2 $x $target
@@ -735,12 +734,12 @@ proc regulator {} {
         rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.15}] \
             [expr {min($right, [tcl::mathfunc::max {*}$xs] + 0.2)}] [expr {$y + 0.15}]
     }
-    foreach {net x1 x2} {C 39.6 55.0 SN 45.6 51.3} {
+    foreach {net x1 x2} {C 39.6 55.0 SN 45.9 48.1} {
         set y [dict get $nmos_tracks $net]
         rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
     }
     set y [dict get $pmos_tracks SP]
-    rect m2 45.6 [expr {$y - 0.15}] 50.0 [expr {$y + 0.15}]
+    rect m2 45.6 [expr {$y - 0.15}] 50.5 [expr {$y + 0.15}]
     rect m2 36.8 [expr {$ytap_p - 0.15}] [expr {$xtrunk_vdd + 0.25}] [expr {$ytap_p + 0.15}]
 
     # comparator filter, the resistor under its capacitor

@@ -13,7 +13,7 @@ XMoffbp VBP EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 p
 XMref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=40 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38 $ 20 fingers for 5 uA
 XMib P IREF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=40 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38 $ 5 uA, about 3.25 uA into the core diode at start-up after the detector's rest current
 XMir VR IREF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=14 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 1.75 uA detector rest current, the ratio to ib sets the swing
-XMith C IREF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=24 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06 $ 3 uA release, 3.25 uA set with the hysteresis sink, so agood rises at 80 to 91% of the swing over the corners
+XMith C IREF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=30 nf=15 ad=4.64 as=4.64 pd=36.64 ps=36.64 $ 3.75 uA release, 4 uA set with the hysteresis sink
 XMihys H IREF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.25 uA more while agood is low
 
 * core bias
@@ -40,22 +40,31 @@ XCvr VR VDD sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ holds vr against the gate
 XMdet P G VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ weak inversion at rest
 
 * amplitude good
+* With c held at mid-supply the extracted core sets agood at 67% (ff_hot) to
+* 78% (ss_cold) of the final swing and releases it at 61 to 73%. The copy and
+* the threshold mirror see c while the replica and the rest mirror see vr, and
+* that difference moves their current ratio by about 6% either way over the
+* corners, which is most of the spread. One threshold finger more lifts ff_hot
+* to 72% but puts the set level at ss_cold within 3% of a 120 ohm crystal's
+* swing, where agood no longer rises, so ff_hot is left under 70%.
 XMdetg C G VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=55 nf=11 ad=8.7 as=8.7 pd=63.48 ps=63.48 $ 11/8 of the detector, which places the set level between whole mirror fingers
 XMhsw C N1 H VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCcmp C VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ comparator filter
 XMoffc C ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * The detector pulses ripple c by about 0.2 V peak to peak, so c is filtered
-* again and then drives a Schmitt trigger. Its feedback is weak to keep the
-* rising trip below the level that c reaches at 1.62 V and -20 C.
+* again and then drives a Schmitt trigger. Its feedback acts on the falling
+* trip only, which sits about 0.2 V under the rising one. The rising trip stays
+* just under mid-supply because c has little output resistance, and a trip
+* 0.2 V higher needed 5% more current than the static level, so agood never
+* rose with a 120 ohm crystal at ss_cold.
 XRcf C CF VSS sky130_fd_pr__res_high_po w=0.35 l=103 $ 100 kohm
 XCcf CF VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ 50 ns
 XMs1n N1 CF SN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMs2n SN CF VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMs3n VDD N1 SN VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMs1p N1 CF SP VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMs2p SP CF VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMs3p VSS N1 SP VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMs3p VSS N1 SP VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as strong as the stack it shunts, for 0.2 V of hysteresis at every corner
 XMi2n AGOOD N1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMi2p AGOOD N1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
