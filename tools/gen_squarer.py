@@ -23,9 +23,10 @@ REASONS = {
     "inn": "long, 1 um2 each against flicker noise",
 }
 
-# unit counts of the current-limited first stage and its replica
+# unit counts of the first stage, its replica and the second stage
 STAGE = {"head": 15, "tail": 15, "inp": 10, "inn": 10}
-REPLICA = {"head": 3, "tail": 3, "inp": 2, "inn": 2}
+REPLICA = {"head": 6, "tail": 6, "inp": 4, "inn": 4}
+SECOND = {"head": 3, "tail": 0, "inp": 2, "inn": 2}
 
 
 def junctions(width, fingers):
@@ -55,7 +56,8 @@ def units(prefix, kind, count, drain, gate, source, reason=None):
 
 
 def limited_inverter(prefix, counts, output, input_node, reasons):
-    heads, tails = f"hs{prefix}", f"ts{prefix}"
+    heads = f"hs{prefix}"
+    tails = f"ts{prefix}" if counts["tail"] else "VSS"
     return [
         *units(prefix, "head", counts["head"], heads, "pbf", "VDD", reasons.get("head")),
         *units(prefix, "tail", counts["tail"], tails, "nbf", "VSS", reasons.get("tail")),
@@ -70,13 +72,13 @@ def netlist():
         ".subckt squarer XO IBSQ BGOOD CLKSQ VDD VSS",
         "",
         "* coupling and self-bias",
-        f"XCc in XO {MIM} w=31.5 l=31.5 $ 2 pF, top plate on the quiet node, kT/C noise 45 uV",
-        f"XRb rep in VSS {POLY} w=0.35 l=500 $ 500 kohm, 1 us with the coupling cap, so that the input settles inside 20 us of the enable",
+        f"XCc in XO {MIM} w=44.6 l=44.6 $ 4 pF, top plate on the quiet node, kT/C noise 32 uV at half the power of 2 pF for 0.4 pF more on XO",
+        f"XRb rep in VSS {POLY} w=0.35 l=250 $ 250 kohm, 1 us with the coupling cap, so that the input settles inside 20 us of the enable",
         "",
         "* bias",
-        mos("XMbias", "IBSQ", "IBSQ", "VSS", NFET, 1, 4, reason="half a tail unit"),
-        mos("XMpref", "pb", "IBSQ", "VSS", NFET, 1, 4, reason="1:1 into the pmos diode"),
-        mos("XMpdio", "pb", "pb", "VDD", PFET, 1, 2, reason="half a head unit"),
+        mos("XMbias", "IBSQ", "IBSQ", "VSS", NFET, 0.5, 4, reason="a quarter of a tail unit's w/l at one bias unit, the tail gate voltage"),
+        mos("XMpref", "pb", "IBSQ", "VSS", NFET, 0.5, 4, reason="1:1 into the pmos diode"),
+        mos("XMpdio", "pb", "pb", "VDD", PFET, 1, 4, reason="a quarter of a head unit's w/l, at l = 4 since a narrow pmos shifts its threshold"),
         "",
         "* head and tail gates filtered at 1.6 MHz, so that the mirror noise stays off the stage",
         f"XRpf pb pbf VSS {POLY} w=0.35 l=100 $ 100 kohm",
@@ -87,29 +89,41 @@ def netlist():
         "* first stage",
         *limited_inverter("1", STAGE, "out1", "in", REASONS),
         "",
-        "* replica with its input on its output, a fifth of the first stage",
+        "* replica with its input on its output, two fifths of the first stage",
+        "* its flicker noise reaches the input below the coupling corner and sees the stage's whole dc",
+        "* gain, so it is twice the fifth that matching needs. that takes 6% off the jitter at ss_cold",
+        "* for about 1.2 uA more there and 5 uA more at ff_cold and 1.8 V",
         *limited_inverter("r", REPLICA, "rep", "rep", {}),
         "",
-        "* second stage, a copy of the replica, so that it trips at the level about which out1 swings",
-        *limited_inverter("2", REPLICA, "out2", "out1", {}),
+        "* second stage, the head and pair of a fifth, without tails",
+        "* it trips below the level about which out1 swings, so with no swing out2 rests low and the",
+        "* buffer stays off its own trip point",
+        *limited_inverter("2", SECOND, "out2", "out1", {}),
         "",
         "* output buffer",
         mos("XMn3", "CLKSQ", "out2", "VSS", NFET, 2, 0.15, 2, "about 0.2 ns fall into 100 fF at ss_cold"),
         mos("XMp3", "CLKSQ", "out2", "VDD", PFET, 5, 0.15, 2, "about 0.3 ns rise at ss_cold"),
         "",
-        "* enable, clamp and bias cut",
+        "* enable, clamps and bias cut",
+        "* with BGOOD low every node is driven whatever the phase at which the clock stopped. rep, in, out1",
+        "* and the tail nodes are pulled low, out2 is pulled high, and each head node follows its stage's",
+        "* output through the pmos of the pair, which is then on",
         mos("XMnen", "bgb", "BGOOD", "VSS", NFET, 0.42, 0.15, reason="minimum inverter"),
         mos("XMpen", "bgb", "BGOOD", "VDD", PFET, 0.84, 0.15, reason="minimum inverter"),
-        mos("XMclamp", "out1", "bgb", "VSS", NFET, 0.42, 0.15, reason="holds out1 low, so CLKSQ rests low"),
+        mos("XMclamp", "out1", "bgb", "VSS", NFET, 0.42, 0.15, reason="minimum, against the head's leakage only"),
+        mos("XMrepoff", "rep", "bgb", "VSS", NFET, 0.42, 0.15, reason="minimum, pulls in low through the bias resistor"),
+        mos("XMts1off", "ts1", "bgb", "VSS", NFET, 0.42, 0.15, reason="minimum"),
+        mos("XMtsroff", "tsr", "bgb", "VSS", NFET, 0.42, 0.15, reason="minimum"),
+        mos("XMup2", "out2", "BGOOD", "VDD", PFET, 0.84, 0.15, reason="minimum, holds out2 high"),
         mos("XMnoff", "nbf", "bgb", "VSS", NFET, 0.42, 0.15, reason="shorts the tail gates"),
         mos("XMpoff", "pbf", "BGOOD", "VDD", PFET, 0.84, 0.15, reason="lifts the head gates"),
         "",
         "* wire load estimates",
-        "Cwire_xo XO VSS 400f $ bottom plate of the coupling cap, 20% of it",
+        "Cwire_xo XO VSS 800f $ bottom plate of the coupling cap, 20% of it",
     ]
     for node, value in (("in", "10f"), ("rep", "3f"), ("IBSQ", "10f"), ("pb", "5f"), ("pbf", "10f"),
                         ("nbf", "10f"), ("hs1", "5f"), ("ts1", "5f"), ("out1", "5f"), ("hsr", "2f"),
-                        ("tsr", "2f"), ("hs2", "2f"), ("ts2", "2f"), ("out2", "3f"), ("CLKSQ", "5f"), ("bgb", "3f")):
+                        ("tsr", "2f"), ("hs2", "2f"), ("out2", "3f"), ("CLKSQ", "5f"), ("bgb", "3f")):
         lines.append(f"Cwire_{node.lower()} {node} VSS {value}")
     lines.append(".ends squarer")
     return "\n".join(lines) + "\n"
