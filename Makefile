@@ -14,7 +14,7 @@ PYTHON   := $(VENV)/bin/python
 corner_name = $(if $(filter tt,$(CORNER)),tt,$(if $(filter ss,$(CORNER)),ss_cold,$(if $(filter ff,$(CORNER)),ff_cold,$(CORNER))))
 at_list = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all rtl venv sim crossings startup test layout lvs pex model datasheet logic flow clean
+.PHONY: all rtl venv sim crossings records startup test layout lvs pex model datasheet logic flow clean
 
 all: rtl
 
@@ -37,6 +37,14 @@ sim: rtl pex
 crossings: rtl pex
 	signoff sim benches/crossings.toml negres steady bias_start jitter squarer_start \
 	  --corner ff_hot_low,ss_cold_passive_low,ff_hot_passive_high --samples 0 --out build/crossings
+
+# start-up over 8 mismatch samples at ss_cold, and the swing against the crystal's loss; outside CI
+RM_SWEEP := 120,160,180,200,250
+
+records: rtl pex
+	signoff sim benches/records.toml startup --corner ss_cold --samples 8 -j 8 --out build/records/mismatch
+	signoff sim signoff/xo16m.toml steady --corner ss_cold,ss_hot --at rm=$(RM_SWEEP) --samples 0 -j 8 \
+	  --out build/records/crystal
 
 startup: rtl pex $(PYTHON)
 	signoff sim $(CONFIG) startup --corner tt --out build/startup
