@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it, working cases through it by hand. A second reading of the plan and the specification added the cases R2-1 to R2-3. Each finding below that held is closed by a fix in the circuit, the logic or a bench, and by the run that shows it. Findings still open stand in the pending list of the sign-off configuration.
+The plan was reviewed before design by reviewers who had no part in it, working cases through it by hand. A second reading of the plan and the specification added the cases R2-1 to R2-3, a review of the first whole circuit the cases R3-1 to R3-8, and a review of the signed-off circuit the cases R4-1 to R4-7. Each finding below that held is closed by a fix in the circuit, the logic or a bench, and by the run that shows it. Findings still open stand in the pending list of the sign-off configuration.
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +85,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - R3-1
      - The AGOOD set level was a fixed 2.5 uA between the detector's rest current (up to 2.25 uA) and its regulated current (about 3 uA at ss_cold), so AGOOD rose at 94.4% of the swing at ss_cold and a crystal of twice the motional resistance could leave it low.
      - Serious
-     - Ib is raised to 20 fingers and the detector's rest current lowered to 7, so the regulated detector current stands further above the rest current. The set level is 13 mirror fingers against a copy of 11/8 of the detector, a fixed share of the Ib from which the regulated current is drawn, with 25% margin to the rest current. It does not follow the regulated current exactly, because every current of the regulator is a function of Ib and the detector current alone. Three attempts to follow it more closely are in the failure notes.
+     - Ib is raised to 20 fingers and the detector's rest current lowered to 7, so the regulated detector current stands further above the rest current. The set level was 13 mirror fingers against a copy of 11/8 of the detector (16 since R4-1), a fixed share of the Ib from which the regulated current is drawn, with 25% margin to the rest current. It does not follow the regulated current exactly, because every current of the regulator is a function of Ib and the detector current alone. Three attempts to follow it more closely are in the failure notes.
      - ``startup`` on the extracted core at the five corners (AGOOD at 79.4% at ff_hot to 91.1% at ss_cold) and at ss_cold over 8 mismatch samples (89.8 to 92.5%), run outside CI and listed in the start-up and crystal range notes (Start-up and crystal range of the drawn core). The project rows ``agood_lossy`` (twice Rm, every corner) and ``no_crystal_agood`` with ``no_crystal_clk`` (every corner and 16 samples).
    * - R3-2
      - The swing followed the crystal's loss, and fell below 200 mV at ss_cold with twice the motional resistance.
@@ -122,3 +122,38 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - Minor
      - ``tools/gen_squarer.py`` writes ``spice/squarer.spice``, whose first line says so.
      - ``tests/test_generated.py`` writes the netlist again and compares it with the committed one.
+   * - R4-1
+     - AGOOD's level was judged on the scaled crystal, whose envelope grows in about 1 us while the detector's and the comparator's filters lag it. The quasi-static runs put the set level at 47.6 to 59.2% of the final swing, and the model READY at about 78% with the real crystal.
+     - Serious
+     - The threshold mirror is 15 fingers (3.75 uA, 4 uA with the hysteresis sink) against the copy of 11/8 of the detector, and the Schmitt trigger's feedback acts on its falling trip only, so that its rising trip sits just under mid-supply at every corner. The level is judged from the quasi-static runs with the comparator node held. It still spreads by about 11 points over the corners, because the copy and the threshold see the comparator node while the replica and the rest current see VR. With 16 fingers every corner lay inside the window (71.8 to 82.7%), but AGOOD then never rose with a 120 ohm crystal at ss_cold, so the set level stays at 67.1% at ff_hot, under the row, and the row stands in the pending list with its three attempts. READY comes at 88 to 91% of the final swing at every corner.
+     - The project rows ``agood_static`` (``model.agood_set_pct``, 70 to 95%) and ``ready_swing`` (``model.ready_swing_pct``, at least 85%) at every corner, ``agood_lossy`` with 120 ohm, and ``no_crystal_agood``. ``startup`` keeps its AGOOD edge count and prints ``agood_at_pct`` without a window.
+   * - R4-2
+     - ``jitter`` drove XO at the scaled crystal's 16.39 MHz and at 300 mV at every corner, while the real crystal runs at 16.00 MHz and ss_cold regulates to about 281 mV, so the estimate read about 8% low there.
+     - Serious
+     - The bench first runs xo16m with its scaled crystal for 15 us and reads the regulated swing at XI and the frequency. From the pulling of the scaled crystal it finds C0 + CL and takes the real crystal's frequency, f0 sqrt(1 + Cm / (C0 + CL)), about 16.00 MHz, and it drives XO at the lower of 300 mV and that swing. It prints no figure if the swing has not settled to 1% or the XO drive misses by more than 2%. The old squarer gave 9.72 ps at ss_cold on this bench. The margin was won back in the squarer: the coupling capacitor is 4 pF (kT/C noise power halved, 0.4 pF more on XO) with 250 kohm, and the replica that biases the input is two fifths of the first stage (its flicker noise halved, about 5 uA more at ff_cold and 1.8 V).
+     - The row ``jitter`` at every corner, with ``fxo_mhz`` and ``swing_mv`` printed beside ``jitter_ps``.
+   * - R4-3
+     - With EN low the squarer's second stage floated, so the off current depended on the clock's phase when EN fell (14 nA to 2.4 uA at tt, up to 121 uA at ff_hot).
+     - Serious
+     - With BGOOD low the replica, the first stage's output and the tail nodes are pulled low, the second stage's output is pulled high, and each head node follows its stage's output through the PMOS of the pair. The second stage has no tails, so that with no swing its output rests low and the buffer stays off its trip point. In the beta-multiplier only the top device of the start-up pull-up stack is switched, and a PMOS holds the NAND's middle node high while EN is low.
+     - The bench ``off`` (EN falling at 0, 1/4, 1/2 and 3/4 of a CLKSQ period in steady state, read 20 us later) with the rows ``off_clksq``, ``off_agood`` (at most 10% of the supply) and ``off_idd`` (at most 1 uA) at every corner. ``no_crystal`` prints the supply current and the squarer's share with no swing.
+   * - R4-4
+     - The squarer's current was set by triode heads and tails rather than by IBSQ (8.3 uA at ss_cold to 56.5 uA at ff_hot), and the pending reason for the stretch current blamed the transconductor with ss_hot's figure.
+     - Serious
+     - The pending reason was corrected, and IBSQ cut from two mirror units to one. The squarer's current still does not follow IBSQ. A first stage limited by IBSQ, through saturated heads and tails or four variants of it, either slewed (up to 25.5 ps of jitter at ss_cold), lost its duty cycle (40%) or left the buffer unswitched at ff_hot, so the triode-limited stage is kept (8.6 uA at ss_cold, 68.0 uA at ff_hot). With no swing it still draws more than when running, because the first stage and its replica then sit at their trip point. The item stays open in the pending list with its attempts.
+     - ``steady`` prints the current of each block at every corner. The stretch row ``idd_fast_cold`` is printed by every run.
+   * - R4-5
+     - Nothing compared the model's start-up negative resistance, on which ``ready_ms`` rests, with the transistors'.
+     - Moderate
+     - The model bench prints ``rneg_err_pct``. It also fails when the model's own equilibrium differs by more than 0.5% from the copy of its equations from which the model's negative resistance is computed.
+     - The project row ``rneg_model`` (at most 10%) at every corner.
+   * - R4-6
+     - The crystal-range sweep and the ss_cold mismatch start-up had been made on an older circuit.
+     - Moderate
+     - Both were run again on the circuit as it stands (``make records``).
+     - The start-up and crystal range notes, which name the commit, and the datasheet's supported crystal range, which cites them.
+   * - R4-7
+     - The gate-bias loop's stability was not shown, and the current with no crystal was not stated.
+     - Moderate
+     - The bench ``gate_loop`` breaks the loop at the follower's gate with a large inductor and a large capacitor, which keep the DC point, and loads the open side with a copy of the follower's gate. A series voltage injection at the same point, run once outside the bench at ss_cold, gave 72.2 degrees against the bench's 71.2. ``no_crystal`` prints ``idd_ua`` and ``idd_squarer_ua``.
+     - The project row ``gate_loop_pm`` (at least 45 degrees) at every corner, and the datasheet's table of currents with no crystal at every corner.

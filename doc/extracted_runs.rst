@@ -1,53 +1,12 @@
 Start-up and crystal range of the drawn core
 ============================================
 
-These figures come from ``signoff sim`` runs on this machine, outside CI, of the drawn core's extracted netlist (Magic, capacitance only, parallel fingers merged by ``make pex``) with the schematics of the bias and the squarer as committed in cee82e9. The scratch configurations included ``signoff/xo16m.limits.toml`` and the benches of ``signoff/xo16m.toml``, with one extra row each.
-
-Start-up at the five corners
-----------------------------
-
-``startup`` with the scaled crystal (Rm 60 ohm) from a 1 uV swing. The AGOOD rise is the swing two periods before AGOOD crosses half the supply, over the final swing. The window that the bench accepts is 75 to 95%.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - AGOOD rise (% of final swing)
-     - Clock-ready (us)
-     - Least drain margin, growth (mV)
-     - Drain margin, end (mV)
-   * - tt
-     - 85.3
-     - 72.7
-     - -89.8
-     - 450
-   * - ss_hot
-     - 84.8
-     - 77.7
-     - -90.1
-     - 356
-   * - ss_cold
-     - 91.1
-     - 80.5
-     - 143.7
-     - 724
-   * - ff_cold
-     - 86.6
-     - 69.4
-     - -85.8
-     - 543
-   * - ff_hot
-     - 79.4
-     - 69.0
-     - -214.3
-     - 139
-
-AGOOD rises 4.4 points inside the window at ff_hot and 3.9 points at ss_cold, its two ends.
+These figures come from ``make records`` on this machine, outside CI, on commit 21de362: ``signoff sim`` runs of the drawn core's extracted netlist (Magic, capacitance only, parallel fingers merged by ``make pex``) with the schematics of the bias and the squarer and their wire-load estimates. ``benches/records.toml`` includes ``signoff/xo16m.toml`` and adds one row, the start-up over mismatch samples at ss_cold. The start-up at the five corners is that of the whole sign-off run named in the README.
 
 Mismatch at ss_cold
 -------------------
 
-``startup`` at ss_cold over 8 mismatch samples (seed 1). AGOOD rose exactly once in every sample.
+``startup`` at ss_cold over 8 mismatch samples (seed 1), with the scaled crystal (Rm 60 ohm) from a 1 uV swing. AGOOD rose exactly once in every sample, and no CLK edge came before READY. The AGOOD rise is printed without a window, because the detector's and the comparator's filters lag the scaled envelope. The static level at ss_cold, from the model bench without mismatch, is 78.2% of the final swing.
 
 .. list-table::
    :header-rows: 1
@@ -61,31 +20,40 @@ Mismatch at ss_cold
      - 6
      - 7
      - 8
-   * - AGOOD rise (%)
-     - 91.9
+   * - Final swing (mV)
+     - 271.2
+     - 271.7
+     - 283.0
+     - 291.4
+     - 266.8
+     - 285.9
+     - 287.0
+     - 281.1
+   * - AGOOD rise (% of final swing)
+     - 91.4
+     - 97.1
+     - 92.9
+     - 92.9
      - 92.0
-     - 89.8
-     - 90.6
-     - 92.5
-     - 90.3
-     - 91.8
-     - 90.7
+     - 92.6
+     - 92.7
+     - 95.3
    * - Clock-ready (us)
-     - 80.6
-     - 80.7
-     - 80.1
-     - 80.3
-     - 81.2
-     - 80.0
-     - 80.3
-     - 80.5
+     - 81.5
+     - 83.9
+     - 82.4
+     - 81.7
+     - 82.4
+     - 81.8
+     - 81.6
+     - 83.2
 
-The samples lie from 89.8 to 92.5%, which is 2.5 points below the window's upper end at worst.
+Without mismatch the same run gives a final swing of 280.1 mV and READY at 82.3 us. Clock-ready lies from 81.5 to 83.9 us, against the 100 us row. The final swing moves by up to 13.3 mV under mismatch, which is more than the margin between the set level and the swing of a 120 ohm crystal at ss_cold (about 20 mV without mismatch), so a lossy crystal at the slow, cold corner can leave AGOOD low in part of the population. No run here covers that case.
 
 Motional resistance
 -------------------
 
-``steady`` with the motional resistance raised above the specification's 60 ohm. The swing is least at ss_cold.
+``steady`` with the motional resistance raised above the specification's 60 ohm, at the two slow corners. AGOOD held means that AGOOD rose once and stayed high (``agood_ok``).
 
 .. list-table::
    :header-rows: 1
@@ -94,31 +62,67 @@ Motional resistance
      - Corner
      - Swing (mV)
      - Supply current (uA)
+     - Duty cycle (%)
      - AGOOD held
+   * - 120
+     - ss_cold
+     - 239.1
+     - 135.7
+     - 48.2
+     - yes
    * - 160
      - ss_cold
-     - 216.6
-     - 167.2
-     - yes
+     - 214.6
+     - 159.6
+     - 47.1
+     - no
    * - 180
      - ss_cold
-     - 204.9
-     - 177.4
+     - 202.8
+     - 169.7
+     - 46.7
+     - no
+   * - 200
+     - ss_cold
+     - 191.4
+     - 178.7
+     - 46.6
+     - no
+   * - 250
+     - ss_cold
+     - 164.3
+     - 197.0
+     - 46.6
+     - no
+   * - 120
+     - ss_hot
+     - 315.2
+     - 186.5
+     - 47.9
+     - yes
+   * - 160
+     - ss_hot
+     - 284.4
+     - 218.7
+     - 46.7
      - yes
    * - 180
      - ss_hot
-     - 270.8
-     - 235.9
-     - yes
+     - 269.9
+     - 232.8
+     - 46.3
+     - no
    * - 200
-     - ss_cold
-     - 193.5
-     - 186.5
-     - yes
+     - ss_hot
+     - 255.8
+     - 244.7
+     - 46.0
+     - no
    * - 250
-     - ss_cold
-     - 166.5
-     - 205.4
+     - ss_hot
+     - 222.8
+     - 270.1
+     - 45.9
      - no
 
-The swing holds the specification's 200 mV up to a motional resistance of 180 ohm, three times the specification's crystal. With 180 ohm the duty cycle of this squarer fell to 44.7% at ss_hot, so the supported crystal is the one that keeps the squarer's duty too.
+The swing holds the specification's 200 mV up to 180 ohm at ss_cold, but AGOOD, whose level was raised so that READY comes near the final swing with the real crystal, holds only up to 120 ohm there. The supported crystal is therefore one of at most 120 ohm, twice the specification's. At 180 ohm the earlier circuit, with AGOOD at 48 to 59% of the swing, held AGOOD at both corners.

@@ -28,7 +28,7 @@ AGOOD chattered at its threshold
    The detector pulses ripple the comparator node by about 0.2 V peak-to-peak, which gave three AGOOD edges at tt and a 29 ns glitch at ff_hot on a slow amplitude ramp. A Schmitt trigger behind a 50 ns RC now follows the node.
 
 AGOOD never rose at ss_cold
-   The set level was within 10% of the regulated detector current, and the rising trip of a strong Schmitt trigger lay above what the comparator node reached at 1.62 V and -20 C. The Schmitt feedback is now weak (L = 1 um) and the set current 2.75 uA, checked at ss_cold with 16 mismatch samples.
+   The set level was within 10% of the regulated detector current, and the rising trip of a strong Schmitt trigger lay above what the comparator node reached at 1.62 V and -20 C. The Schmitt feedback was made weak (L = 1 um) and the set current 2.75 uA, checked at ss_cold with 16 mismatch samples. A later change replaced the weak feedback (AGOOD never rose with 120 ohm at ss_cold after the threshold was raised).
 
 A separate AGOOD attenuator made the loop ring
    Giving the AGOOD detector its own 1 pF coupling from XI, for a steeper threshold, made the amplitude loop ring with 3.6 to 6% ripple. The cause was not found, and the AGOOD detector shares the regulating detector's gate again.
@@ -48,6 +48,18 @@ A shorter VBP filter made the loop ring
 No fixed AGOOD level fits every corner
    With the stiffest stable loop, the detector current at 78 to 92% of the final swing lies between 0.72 and 0.76 of Ib at ss_cold and between 0.77 and 0.79 of Ib at ff_hot, because the regulated core current is a larger share of Ib at ss_cold. The level was stepped through copy ratios of 9/8, 10/8, 11/8 and 12/8 of the detector against 11 to 14 mirror fingers. The chosen level gives 78.9% at ff_hot and 89.6% at ss_cold in the start-up bench, inside the window by 3.9 and 5.4 points.
 
+AGOOD judged on the scaled crystal
+   The AGOOD level had been tuned on the scaled-crystal start-up, where it read 79 to 91% of the final swing. The quasi-static runs of the model bench put it at 48 to 59%, because the detector's and the comparator's filters lag the scaled envelope, which grows in about 1 us. With the real crystal READY came at about 78% of the final swing. The threshold was raised to 16 mirror fingers (17 with the hysteresis sink), judged in the quasi-static runs at every corner.
+
+AGOOD never rose with 120 ohm at ss_cold after the threshold was raised
+   With 16 threshold fingers the static set level at ss_cold was 231.5 mV against a 240.3 mV swing with a crystal of 120 ohm, and AGOOD still stayed low. The comparator node has little output resistance (its current changes by about 27% per volt), and the weak Schmitt trigger's rising trip lay up to 0.2 V above mid-supply, so the real set current was about 5% above the static one. The trigger's NMOS feedback device is removed and its PMOS one is as strong as the stack that it shunts, which puts the rising trip just under mid-supply at every corner (0.77 V at ss_cold, 0.94 V at ff_hot) and the falling trip about 0.2 V lower.
+
+A cascoded threshold to follow the corners
+   An LVT cascode on the threshold mirror with its gate on the replica's node, so that the threshold and the replica would see the same drain voltage, left 34 mV across the mirror at ss_cold (0.64 V on the replica node against 0.61 V of gate-source voltage), in a DC run of the regulator alone. It was dropped, so the set level still spreads by about 10 points over the corners.
+
+No threshold for both ends of the window
+   With 16 threshold fingers and the squarer of the larger coupling capacitor, the set level at ss_cold was 231.6 mV against the 239.1 mV swing of a 120 ohm crystal, and AGOOD stayed low for the whole of ``steady`` (25 us), although the static level lay 3% below the swing. With 15 fingers AGOOD rises with 120 ohm at ss_cold (78.2% set level), but the set level at ff_hot falls to 67.1%, under the 70% row. The threshold stays at 15 fingers, because an AGOOD that never rises with a lossy crystal stops the clock, while one that rises at 67% of a 425 mV swing still gives READY at 89% of it.
+
 Drain margin lost at the larger swing
    Centring the swing higher took the transconductor's drain 45 mV into triode at ff_hot in steady state. The follower is now a regular-threshold nfet_01v8 instead of the LVT device, which holds XO about 0.55 V above XI and restores 124 mV of margin at ff_hot.
 
@@ -63,6 +75,9 @@ No headroom at ss_cold
 BGOOD pulsed high on a fast ramp
    The first sense node was pulled down by long NMOS devices gated by VDD, and their gate capacitance coupled it up to 0.65 VDD during a 1 us ramp with no reference current, so the Schmitt trigger flipped. The polarity is reversed (an NMOS copy of the reference against a weak pull-up) and a 200 fF MIM from the sense node to VDD holds it at the supply while the pull-up lags.
 
+Pull-down on the enable gate's middle node
+   Holding the middle node of BGOOD's NAND low with EN let the sense node alone pull the NAND's output low, so BGOOD stayed high for about 3.4 us after EN fell at ss_cold, until the bias collapsed, and CLKSQ peaked at 100.8% of the supply after the fall. A PMOS gated by EN now holds that node high.
+
 Squarer
 -------
 
@@ -76,13 +91,25 @@ Replica scaled by width
    A replica made of narrower devices fell into another model bin and did not match the stage's trip point, so the stage output sat near a rail with a gain of 4. The replica is built from the same unit devices as the stage and scaled by count.
 
 Duty cycle below 50%
-   With a plain inverter of one input pair as the second stage, the duty cycle sat 0.2 to 1.4 points below 50% even on a pure sine (``squarer_swing``), and 1.1 to 1.7 points below on the oscillator. The current-limited first stage swings out1 about its own trip level, while the plain inverter trips at another level, so out1's slew-limited edges crossed it late on one side and early on the other. The second stage now has the first stage's structure, with sources and inputs in the same ratio, which gives 50.4 to 51.1% on a pure sine over the five corners, and 49.8% on the oscillator at tt.
+   With a plain inverter of one input pair as the second stage, the duty cycle sat 0.2 to 1.4 points below 50% even on a pure sine (``squarer_swing``), and 1.1 to 1.7 points below on the oscillator. The current-limited first stage swings out1 about its own trip level, while the plain inverter trips at another level, so out1's slew-limited edges crossed it late on one side and early on the other. The second stage was given the first stage's structure, with sources and inputs in the same ratio, which gave 50.4 to 51.1% on a pure sine over the five corners, and 49.8% on the oscillator at tt. Its tails were removed later, so that with no swing its output rests low and the buffer stays off its trip point.
 
 Squarer at half its current
    To approach the stretch current, the first stage's sources were made half as wide, which halves the trip-point current. The edge at out1 slowed more than the noise fell, and the jitter estimate rose to 10.56 ps at ss_cold, over the 10 ps row. The sources keep their width.
 
 Slow input settling on the real bias
-   Once ``squarer_start`` took IBSQ and BGOOD from the beta-multiplier, which starts about 3 us after EN, the input's mean settled in 21.1 us at ss_cold and 20.5 us at ss_hot, over the 20 us row. The 1 Mohm bias resistor is now 500 kohm, which halves the time constant with the 2 pF coupling capacitor and leaves its integrated noise (kT/C) unchanged.
+   Once ``squarer_start`` took IBSQ and BGOOD from the beta-multiplier, which starts about 3 us after EN, the input's mean settled in 21.1 us at ss_cold and 20.5 us at ss_hot, over the 20 us row. The 1 Mohm bias resistor was made 500 kohm, which halves the time constant with the 2 pF coupling capacitor and leaves its integrated noise (kT/C) unchanged.
+
+A squarer stage limited by its bias
+   A first stage whose heads and tails are saturated sources mirrored from IBSQ gave 25.5 ps of jitter at ss_cold, because its output slews at about 0.09 V/ns (2.9 ns rise). A tail-only stage with 1 pF on its virtual ground reached 8.9 ps, but under signal the tail fell into triode and the stage tripped below the replica's level (40% duty). One tail-limited virtual ground shared by the first stage, the replica and the second stage gave 6.5 ps and 45.6% at ss_cold, but at ff_hot the virtual ground sat near 1.3 V and the buffer never switched. A current-limited rail with a decoupling capacitor gave 12 to 15 ps, and heads and tails that limit at five bias units 17 ps. These runs were made on the squarer and the bias alone at 16.0 MHz and 280 mV. The triode-limited first stage is kept.
+
+Input settling with a larger coupling capacitor
+   A 4 pF coupling capacitor with the old 500 kohm doubled the input time constant, and the squarer settled in 22.1 us at ss_cold. The bias resistor is now 250 kohm, for 16.3 us.
+
+Replica of long devices
+   Making the replica's NMOS 2 by 2 um to cut its flicker noise put the first stage's output 0.69 V off its trip point, through the short-channel threshold shift of the stage's own 1 by 1 um devices. The replica keeps the stage's unit devices.
+
+Narrow PMOS bias diode
+   A 0.5 um wide PMOS diode for the head gates moved their voltage by 43 to 60 mV through its narrow-width threshold shift. The diode is 1 um wide at L = 4 um, within 5 mV.
 
 Drawn core
 ----------
@@ -138,3 +165,5 @@ Qualifier flip-flops stayed unknown in the cosimulation
 Parentheses in a post command
    A post command with ``v(en)`` as an argument failed in the shell that runs it. The scripts now take the bare node name.
 
+Empty operating point outside signoff
+   The gate-loop deck, run by hand without signoff's ngspice start-up file, printed empty operating-point values, and the bench read past them. It now fails on an operating-point line that is missing or empty, on a bias that is not running (BGOOD under 90% of the supply) and on a loop gain that never crosses unity.

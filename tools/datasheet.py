@@ -29,7 +29,8 @@ LIMITS = "signoff/xo16m.limits.toml"
 # crystal and load, from the specification
 RM, CM, LM, C0 = 60.0, 5e-15, 19.8e-3, 2e-12
 C1 = C2 = 16e-12
-RM_HELD = 180.0
+RM_SWING = 180.0
+RM_HELD = 120.0
 
 WHOLE_CIRCUIT = {"negres", "steady", "startup", "power_ramp", "no_crystal", "supply", "off", "gate_loop"}
 LEF = "build/layout/xo_core.lef"
@@ -406,9 +407,11 @@ def write(run, supply_values, temperature_values, scaled, target, curves):
     lines += ["Crystal", "-------", "",
               f"The design is characterised with a crystal of Rm {RM:g} ohm, Cm {CM * 1e15:g} fF, "
               f"Lm {LM * 1e3:g} mH and C0 {C0 * 1e12:g} pF, loaded by C1 and C2 of {C1 * 1e12:g} pF "
-              f"({load * 1e12:g} pF in series). The swing held 200 mV up to a motional resistance of "
-              f"{RM_HELD:g} ohm at ss_cold in a sweep of the extracted core outside CI (Start-up and crystal "
-              "range of the drawn core), and the row at 120 ohm is signed off at every corner.", "",
+              f"({load * 1e12:g} pF in series). In a sweep of the extracted core outside CI (Start-up and crystal "
+              f"range of the drawn core) the swing held 200 mV up to a motional resistance of {RM_SWING:g} ohm "
+              f"at ss_cold, and AGOOD rose and held up to {RM_HELD:g} ohm, the last point before 160 ohm, where "
+              f"it stayed low. The supported crystal has a motional resistance of at most {RM_HELD:g} ohm, and "
+              "the rows at 120 ohm are signed off at every corner.", "",
               f"At the largest swing of the run, {largest_swing * 1e3:.0f} mV, the motional current is about "
               f"{motional * 1e3:.2f} mA (the current of C1 with the share of C0), so the drive level is "
               f"{drive_uw:.0f} uW. The crystal's rated drive level must exceed it.", "",
