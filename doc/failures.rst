@@ -166,4 +166,4 @@ Parentheses in a post command
    A post command with ``v(en)`` as an argument failed in the shell that runs it. The scripts now take the bare node name.
 
 Empty operating point outside signoff
-   The gate-loop deck, run by hand without signoff's ngspice start-up file, printed empty operating-point values, and the bench read past them. It now fails on an operating-point line that is missing or empty, on a bias that is not running (BGOOD under 90% of the supply) and on a loop gain that never crosses unity.
+   The gate-loop deck, run directly in ngspice without signoff's start-up file, printed empty operating-point values, and the bench read past them. It now fails on an operating-point line that is missing or empty, on a bias that is not running (BGOOD under 90% of the supply) and on a loop gain that never crosses unity.
