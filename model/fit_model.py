@@ -32,6 +32,7 @@ HOLD_SETTLE = 0.4e-6
 FIT_LEAST_BIAS = 10e-6
 SQUARER_FULL = 0.8
 SQUARER_CYCLES = 8
+NEVER_SWITCHES_V = 1e3
 MODEL_LIMIT = 40e-3
 MODEL_ENABLE = 2e-6
 
@@ -455,7 +456,10 @@ def squarer_threshold(cycles):
     runs = np.convolve(full, np.ones(SQUARER_CYCLES, dtype=int), mode="valid")
     found = np.nonzero(runs == SQUARER_CYCLES)[0]
     if not len(found):
-        raise BenchError("CLKSQ never swings fully")
+        # the threshold lies above the slow start, where it can't be measured, so the model's
+        # squarer is given one that no swing reaches and its READY fails rather than passes
+        print("CLKSQ never swings fully in the slow start: the model's squarer never switches")
+        return NEVER_SWITCHES_V
     return cycles["amplitude"][found[0]]
 
 

@@ -1,6 +1,7 @@
 import os
 import sys
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
@@ -56,3 +57,21 @@ def test_equilibrium_copy_must_agree():
         fit_model.check_equilibrium("equilibrium_mv = 0\n", 0.3492)
     with pytest.raises(fit_model.BenchError):
         fit_model.check_equilibrium("", 0.3492)
+
+
+def slow_start(full):
+    time = np.linspace(0.0, 0.9 * fit_model.SLOW_END, len(full))
+    return {"time": time, "amplitude": np.linspace(0.0, fit_model.SLOW_SWING, len(full)),
+            "clock_full": np.array(full, dtype=bool)}
+
+
+def test_squarer_threshold_first_full_run():
+    full = [0] * 20 + [1] * 3 + [0] + [1] * fit_model.SQUARER_CYCLES + [1] * 5
+    cycles = slow_start(full)
+    assert fit_model.squarer_threshold(cycles) == pytest.approx(cycles["amplitude"][24])
+
+
+def test_squarer_that_never_swings_never_switches_in_the_model():
+    cycles = slow_start([0] * 30 + [1] * (fit_model.SQUARER_CYCLES - 1) + [0] * 5)
+    assert fit_model.squarer_threshold(cycles) == fit_model.NEVER_SWITCHES_V
+    assert fit_model.NEVER_SWITCHES_V > 10 * fit_model.SWING_PEAK
