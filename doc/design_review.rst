@@ -125,18 +125,18 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - R4-1
      - AGOOD's level was judged on the scaled crystal, whose envelope grows in about 1 us while the detector's and the comparator's filters lag it. The quasi-static runs put the set level at 47.6 to 59.2% of the final swing, and the model READY at about 78% with the real crystal.
      - Serious
-     - The threshold mirror is 15 fingers (3.75 uA, 4 uA with the hysteresis sink) against the copy of 11/8 of the detector, and the Schmitt trigger's feedback acts on its falling trip only, so that its rising trip sits just under mid-supply at every corner. The level is judged from the quasi-static runs with the comparator node held. It still spreads by about 11 points over the corners, because the copy and the threshold see the comparator node while the replica and the rest current see VR. With 16 fingers every corner lay inside the window (71.8 to 82.7%), but AGOOD then never rose with a 120 ohm crystal at ss_cold, so the set level stays at 67.1% at ff_hot, under the row, and the row stands in the pending list with its three attempts. READY comes at 88 to 91% of the final swing at every corner.
-     - The project rows ``agood_static`` (``model.agood_set_pct``, 70 to 95%) and ``ready_swing`` (``model.ready_swing_pct``, at least 85%) at every corner, ``agood_lossy`` with 120 ohm, and ``no_crystal_agood``. ``startup`` keeps its AGOOD edge count and prints ``agood_at_pct`` without a window.
+     - The threshold mirror is 15 fingers (3.75 uA, 4 uA with the hysteresis sink) against the copy of 11/8 of the detector, and the Schmitt trigger's feedback acts on its falling trip only, so that its rising trip sits just under mid-supply at every corner. The level is judged from the quasi-static runs with the comparator node held. It still spreads by about 11 points over the corners, because the copy and the threshold see the comparator node while the replica and the rest current see VR. With 16 fingers every corner lay inside the window (71.8 to 82.7%), but AGOOD then never rose with a 120 ohm crystal at ss_cold, so the set level stays at 67.1% at ff_hot, under the row, and the row stands in the pending list with its three attempts. READY comes at 85.5 to 91.2% of the final swing.
+     - The project rows ``agood_static`` (``model.agood_set_pct``, 70 to 95%) and ``ready_swing`` (``model.ready_swing_pct``, at least 85%) at every corner, ``agood_lossy`` with 120 ohm, and ``no_crystal_agood``. In the whole sign-off run the set level is 67.1 (ff_hot) to 78.2% (ss_cold), READY comes at 85.5 to 91.2% of the final swing, and AGOOD holds with 120 ohm at every corner. ``startup`` keeps its AGOOD edge count and prints ``agood_at_pct`` without a window.
    * - R4-2
      - ``jitter`` drove XO at the scaled crystal's 16.39 MHz and at 300 mV at every corner, while the real crystal runs at 16.00 MHz and ss_cold regulates to about 281 mV, so the estimate read about 8% low there.
      - Serious
      - The bench first runs xo16m with its scaled crystal for 15 us and reads the regulated swing at XI and the frequency. From the pulling of the scaled crystal it finds C0 + CL and takes the real crystal's frequency, f0 sqrt(1 + Cm / (C0 + CL)), about 16.00 MHz, and it drives XO at the lower of 300 mV and that swing. It prints no figure if the swing has not settled to 1% or the XO drive misses by more than 2%. The old squarer gave 9.72 ps at ss_cold on this bench. The margin was won back in the squarer: the coupling capacitor is 4 pF (kT/C noise power halved, 0.4 pF more on XO) with 250 kohm, and the replica that biases the input is two fifths of the first stage (its flicker noise halved, about 5 uA more at ff_cold and 1.8 V).
-     - The row ``jitter`` at every corner, with ``fxo_mhz`` and ``swing_mv`` printed beside ``jitter_ps``.
+     - The row ``jitter`` at every corner, with ``fxo_mhz`` and ``swing_mv`` printed beside ``jitter_ps``. In the whole sign-off run named in the README the estimate is 6.00 to 8.48 ps (ss_cold, at its regulated 281 mV), within the 10% margin.
    * - R4-3
      - With EN low the squarer's second stage floated, so the off current depended on the clock's phase when EN fell (14 nA to 2.4 uA at tt, up to 121 uA at ff_hot).
      - Serious
      - With BGOOD low the replica, the first stage's output and the tail nodes are pulled low, the second stage's output is pulled high, and each head node follows its stage's output through the PMOS of the pair. The second stage has no tails, so that with no swing its output rests low and the buffer stays off its trip point. In the beta-multiplier only the top device of the start-up pull-up stack is switched, and a PMOS holds the NAND's middle node high while EN is low.
-     - The bench ``off`` (EN falling at 0, 1/4, 1/2 and 3/4 of a CLKSQ period in steady state, read 20 us later) with the rows ``off_clksq``, ``off_agood`` (at most 10% of the supply) and ``off_idd`` (at most 1 uA) at every corner. ``no_crystal`` prints the supply current and the squarer's share with no swing.
+     - The bench ``off`` (EN falling at 0, 1/4, 1/2 and 3/4 of a CLKSQ period in steady state, read 20 us later) with the rows ``off_clksq``, ``off_agood`` (at most 10% of the supply) and ``off_idd`` (at most 1 uA) at every corner, with 0.019 to 0.52 uA (ff_hot) off and CLKSQ and AGOOD under 0.005% of the supply in the whole sign-off run. ``no_crystal`` prints the supply current and the squarer's share with no swing.
    * - R4-4
      - The squarer's current was set by triode heads and tails rather than by IBSQ (8.3 uA at ss_cold to 56.5 uA at ff_hot), and the pending reason for the stretch current blamed the transconductor with ss_hot's figure.
      - Serious
@@ -146,7 +146,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - Nothing compared the model's start-up negative resistance, on which ``ready_ms`` rests, with the transistors'.
      - Moderate
      - The model bench prints ``rneg_err_pct``. It also fails when the model's own equilibrium differs by more than 0.5% from the copy of its equations from which the model's negative resistance is computed.
-     - The project row ``rneg_model`` (at most 10%) at every corner.
+     - The project row ``rneg_model`` (at most 10%) at every corner, 1.5 to 4.9% (ss_cold) in the whole sign-off run.
    * - R4-6
      - The crystal-range sweep and the ss_cold mismatch start-up had been made on an older circuit.
      - Moderate
@@ -156,4 +156,4 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - The gate-bias loop's stability was not shown, and the current with no crystal was not stated.
      - Moderate
      - The bench ``gate_loop`` breaks the loop at the follower's gate with a large inductor and a large capacitor, which keep the DC point, and loads the open side with a copy of the follower's gate. A series voltage injection at the same point, run once outside the bench at ss_cold, gave 72.2 degrees against the bench's 71.2. ``no_crystal`` prints ``idd_ua`` and ``idd_squarer_ua``.
-     - The project row ``gate_loop_pm`` (at least 45 degrees) at every corner, and the datasheet's table of currents with no crystal at every corner.
+     - The project row ``gate_loop_pm`` (at least 45 degrees) at every corner, 71.1 (ss_cold) to 75.1 degrees with a unity-gain frequency of 0.26 to 0.38 MHz in the whole sign-off run, and the datasheet's table of currents with no crystal at every corner (240 to 587 uA).

@@ -1,7 +1,64 @@
 Start-up and crystal range of the drawn core
 ============================================
 
-These figures come from ``make records`` on this machine, outside CI, on commit 21de362: ``signoff sim`` runs of the drawn core's extracted netlist (Magic, capacitance only, parallel fingers merged by ``make pex``) with the schematics of the bias and the squarer and their wire-load estimates. ``benches/records.toml`` includes ``signoff/xo16m.toml`` and adds one row, the start-up over mismatch samples at ss_cold. The start-up at the five corners is that of the whole sign-off run named in the README.
+These figures come from ``make records`` on this machine, outside CI, on commit 21de362: ``signoff sim`` runs of the drawn core's extracted netlist (Magic, capacitance only, parallel fingers merged by ``make pex``) with the schematics of the bias and the squarer and their wire-load estimates. ``benches/records.toml`` includes ``signoff/xo16m.toml`` and adds one row, the start-up over mismatch samples at ss_cold. The start-up at the five corners below is that of the whole sign-off run named in the README, on commit 6d0daf6, whose circuit is the same.
+
+Start-up at the five corners
+----------------------------
+
+``startup`` with the scaled crystal (Rm 60 ohm) from a 1 uV swing, beside the static AGOOD level and the swing at READY with the real crystal from the model bench of the same run. On the scaled crystal AGOOD reads 15 to 20 points above its static level, because the detector's and the comparator's filters lag an envelope that grows in about 1 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Final swing (mV)
+     - AGOOD rise, scaled (% of final swing)
+     - AGOOD set level, static (%)
+     - Swing at READY, real crystal (%)
+     - Clock-ready, scaled (us)
+     - Least drain margin, growth (mV)
+     - Drain margin, end (mV)
+   * - tt
+     - 347.4
+     - 89.8
+     - 71.7
+     - 88.0
+     - 73.2
+     - -83.1
+     - 463
+   * - ss_hot
+     - 366.9
+     - 90.8
+     - 73.0
+     - 85.5
+     - 79.0
+     - -85.6
+     - 368
+   * - ss_cold
+     - 280.1
+     - 93.0
+     - 78.2
+     - 88.2
+     - 82.3
+     - 143.7
+     - 734
+   * - ff_cold
+     - 322.1
+     - 89.9
+     - 70.9
+     - 91.2
+     - 70.0
+     - -78.8
+     - 557
+   * - ff_hot
+     - 423.2
+     - 86.9
+     - 67.1
+     - 89.2
+     - 69.5
+     - -209.5
+     - 156
 
 Mismatch at ss_cold
 -------------------
