@@ -9,6 +9,11 @@ BENCHES  ?= negres steady jitter bias_start squarer_start
 VENV     := build/venv
 PYTHON   := $(VENV)/bin/python
 
+# Make exports a variable set on its command line to every recipe, and Icarus (like Python's
+# tempfile) takes TEMP as its folder for temporary files, so TEMP=-20 stopped iverilog. The
+# condition reaches signoff through its arguments instead.
+unexport TEMP
+
 
 # process to the corner of the same process and its resistor and capacitor skew
 corner_name = $(if $(filter tt,$(CORNER)),tt,$(if $(filter ss,$(CORNER)),ss_cold,$(if $(filter ff,$(CORNER)),ff_cold,$(CORNER))))
