@@ -186,6 +186,78 @@ module clkready_tb;
     #(duration) stopped = 1'b0;
   endtask
 
+  // Power-up with every flop and the gate's latch set, as silicon may wake, on a second qualifier
+  // with a clock of its own that runs while BGOOD is still low. BGOOD's low level must clear
+  // READY, the count and the gate before any CLK edge, and the count must then start afresh.
+  localparam realtime POWERUP_HALF = 31.25;
+  localparam realtime POWERUP_BGOOD = 5000.0;
+
+  logic powerup_clksq = 1'b0;
+  logic powerup_bgood = 1'b1;
+  logic powerup_clk, powerup_ready;
+  bit powerup_running = 1'b1;
+  int powerup_edges = 0;
+  int powerup_clk_edges = 0;
+
+  clkready powerup (
+      .clk_sq   (powerup_clksq),
+      .bias_good(powerup_bgood),
+      .amp_good (1'b1),
+      .clk_out  (powerup_clk),
+      .ready    (powerup_ready)
+  );
+
+  initial begin
+    force powerup.reset_meta = 1'b1;
+    force powerup.reset_n = 1'b1;
+    force powerup.good_meta = 1'b1;
+    force powerup.good_sync = 1'b1;
+    force powerup.cycles = COUNT - 1;
+    force powerup.ready = 1'b1;
+    force powerup.gate_enable = 1'b1;
+    #0.0005;
+    release powerup.reset_meta;
+    release powerup.reset_n;
+    release powerup.good_meta;
+    release powerup.good_sync;
+    release powerup.cycles;
+    release powerup.ready;
+    release powerup.gate_enable;
+
+    // the low level from time zero, given an event as the bench's own BGOOD is
+    #0.0005 powerup_bgood = 1'b0;
+    #0.001;
+    if (powerup_ready !== 1'b0 || powerup_clk !== 1'b0 || powerup.cycles !== '0)
+      fail("power-up: BGOOD low left READY, CLK or the count set");
+    #(POWERUP_BGOOD) powerup_bgood = 1'b1;
+  end
+
+  always #(POWERUP_HALF) if (powerup_running) powerup_clksq = !powerup_clksq;
+
+  always @(posedge powerup_clksq) if (powerup_bgood) powerup_edges++;
+
+  always @(posedge powerup_clk) begin
+    powerup_clk_edges++;
+    if (powerup_ready !== 1'b1) fail("power-up: CLK rose with READY low");
+  end
+
+  always @(posedge powerup_ready) begin
+    if (powerup_bgood !== 1'b1) fail("power-up: READY rose with BGOOD low");
+    if (powerup_edges != RESET_EDGES + GOOD_EDGES + COUNT)
+      fail($sformatf("power-up: READY rose on CLKSQ edge %0d after BGOOD, not %0d", powerup_edges,
+                     RESET_EDGES + GOOD_EDGES + COUNT));
+    if (powerup_clk_edges != 0) fail("power-up: CLK had an edge before READY");
+    repeat (4) @(posedge powerup_clksq);
+    #1;
+    if (powerup_clk_edges != 4) fail($sformatf("power-up: CLK rose %0d times in the first 4 CLKSQ periods after READY", powerup_clk_edges));
+    powerup_running = 1'b0;
+  end
+
+  initial begin
+    #(POWERUP_BGOOD + 2.0 * POWERUP_HALF * (RESET_EDGES + GOOD_EDGES + COUNT + 20));
+    if (powerup_ready !== 1'b1) fail("power-up: no READY after BGOOD rose");
+  end
+
   initial begin
     #2000 enable = 1'b1;
     wait_ready("a normal start");

@@ -133,7 +133,7 @@ AGOOD's level is judged in the model bench's quasi-static runs, with the compara
 
 ## Qualifier
 
-`rtl/clkready.sv` is checked in Icarus by two benches (`tb/logic.sh`). `tb/clkready_reset.sv` holds CLKSQ at 0, at 1 and at X, with AGOOD at each level, through and after reset, and counts the outputs that are ever unknown (`unknown_outputs`). `tb/clkready_tb.sv` runs the qualifier inside the model and counts its failures: a normal start, BGOOD falling with CLK high and low, AGOOD falling in mid-count, EN toggling, runts on CLKSQ, and CLKSQ stopped low and high. At every CLK edge it checks that the edge is one of CLKSQ's, that READY is high, and that READY rose on exactly the 1026th qualified edge (two synchroniser edges and the count). The planted fault `fault_logic` makes the gate's latch transparent while CLKSQ is high instead of low, which must fail this bench.
+`rtl/clkready.sv` is checked in Icarus by two benches (`tb/logic.sh`). `tb/clkready_reset.sv` holds CLKSQ at 0, at 1 and at X, with AGOOD at each level, through and after reset, and counts the outputs that are ever unknown (`unknown_outputs`). `tb/clkready_tb.sv` runs the qualifier inside the model and counts its failures: a normal start, BGOOD falling with CLK high and low, AGOOD falling in mid-count, EN toggling, runts on CLKSQ, and CLKSQ stopped low and high. A second qualifier in the same bench wakes with every flop and the gate's latch set, as silicon may, and a clock of its own running while BGOOD is low; BGOOD's low level must clear READY, the count and the gate before any CLK edge, and READY must then come on exactly the 1028th CLKSQ edge after BGOOD rises. At every CLK edge it checks that the edge is one of CLKSQ's, that READY is high, and that READY rose on exactly the 1026th qualified edge (two synchroniser edges and the count). The planted fault `fault_logic` makes the gate's latch transparent while CLKSQ is high instead of low, which must fail this bench.
 
 `flow/run.sh` runs the kit's OpenROAD flow (`$FLOW_HOME`) on clkready for sky130hd with `flow/config.mk` and `flow/clkready.sdc`, a 62.5 ns clock on CLKSQ and a 5% derate, and times the routed design at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries. The kit has no fast library above 1.95 V, so the top of the supply range is timed at 1.95 V. AGOOD and BGOOD are false paths, since each enters through its own synchroniser.
 
