@@ -61,7 +61,10 @@ test: rtl pex $(PYTHON)
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
 	done; \
-	echo "== signoff/pending"; cat signoff/pending; exit $$status
+	echo "== signoff/pending"; cat signoff/pending; \
+	echo "== minutes of each bench, faults included"; \
+	python3 tools/bench_minutes.py build/signoff/*/ || status=1; \
+	exit $$status
 
 layout:
 	@mkdir -p build/layout
