@@ -2,7 +2,11 @@ import os
 import subprocess
 import sys
 
+import pytest
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import gen_regulator_input  # noqa: E402
 
 
 def test_squarer_netlist_is_the_generators(tmp_path):
@@ -11,3 +15,41 @@ def test_squarer_netlist_is_the_generators(tmp_path):
                    cwd=ROOT, check=True)
     with open(os.path.join(ROOT, "spice", "squarer.spice")) as committed:
         assert written.read_text() == committed.read()
+
+
+def test_regulator_input_is_the_generators(tmp_path):
+    written = tmp_path / "regulator_input.spice"
+    subprocess.run([sys.executable, os.path.join(ROOT, "tools", "gen_regulator_input.py"), str(written)],
+                   cwd=ROOT, check=True)
+    with open(os.path.join(ROOT, "benches", "regulator_input.spice")) as committed:
+        assert written.read_text() == committed.read()
+
+
+def copy_netlists(folder, change=None):
+    for name in gen_regulator_input.NETLISTS:
+        with open(os.path.join(ROOT, "spice", name)) as handle:
+            text = handle.read()
+        if change and name == change[0]:
+            assert change[1] in text
+            text = text.replace(change[1], change[2])
+        (folder / name).write_text(text)
+    return str(folder)
+
+
+def test_regulator_input_follows_the_netlist(tmp_path):
+    # one threshold finger more in the regulator reaches the load, and the sink's drain stays off iref
+    text = gen_regulator_input.netlist(copy_netlists(tmp_path, ("vittoz_regulator.spice", "W=30 nf=15", "W=32 nf=16")))
+    threshold = [line for line in text.splitlines() if line.startswith("xmith ")]
+    assert threshold and threshold[0].split()[1:5] == ["drains", "iref", "vss", "vss"] and "nf=16" in threshold[0]
+    diode = [line for line in text.splitlines() if line.startswith("xmref ")]
+    assert diode[0].split()[1:3] == ["iref", "iref"]
+    assert "cwire iref vss 20f" in text
+
+
+def test_regulator_input_refuses_what_it_cannot_place(tmp_path):
+    unknown_gate = ("vittoz_regulator.spice", "XMoffref IREF ENB VSS", "XMoffref IREF AGOOD VSS")
+    with pytest.raises(gen_regulator_input.NetlistError):
+        gen_regulator_input.netlist(copy_netlists(tmp_path, unknown_gate))
+    missing = ("xo_core.spice", ".subckt xo_core", ".subckt xo_core_renamed")
+    with pytest.raises(gen_regulator_input.NetlistError):
+        gen_regulator_input.netlist(copy_netlists(tmp_path, missing))
