@@ -73,6 +73,13 @@ let tbf = vecmin(time + (1 - highf))
 let bgood_pct_fast = 100*vecmax(i(vireff)*(time eq tbf))/ifin
 let idd_run = i(vrunbias)[n]
 
+* how long bgood stays low once the supply is above 1 v, so that a qualifier that powers up in
+* any state is reset with a working supply
+let abovef = v(vddf) ge 1
+let t1f = vecmin(time + 1 - abovef)
+let setf = abovef*(v(bgoodf) gt 0.5*v(vddf))
+let bgood_low_fast = vecmin(time + 1 - setf) - t1f
+
 * enable edge at 20 us
 let ifin_en = i(virefe)[n]
 let outside_en = abs(i(virefe) - ifin_en) gt 0.05*abs(ifin_en)
@@ -99,6 +106,11 @@ let bgood_slow = v(bgoods)[m]
 let highs = v(bgoods) gt 0.5*vfins
 let tbs = vecmin(time + (1 - highs))
 let bgood_pct_slow = 100*vecmax(i(virefs)*(time eq tbs))/ifins
+
+let aboves = v(vdds) ge 1
+let t1s = vecmin(time + 1 - aboves)
+let sets = aboves*(v(bgoods) gt 0.5*v(vdds))
+let bgood_low_slow = vecmin(time + 1 - sets) - t1s
 
 * a ramp passes only with bgood high and iref within 10% of the running copy
 let iref_run = tran1.iref_run
@@ -131,6 +143,12 @@ echo "bgood_en_v = $&tran1.bgood_en"
 echo "idd_ua = $&idd_ua"
 let bgood_iref_pct = min(tran1.bgood_pct_fast, bgood_pct_slow)
 echo "bgood_iref_pct = $&bgood_iref_pct"
+let bgood_low_us = 1e6*min(tran1.bgood_low_fast, bgood_low_slow)
+let bgood_low_fast_us = 1e6*tran1.bgood_low_fast
+let bgood_low_slow_us = 1e6*bgood_low_slow
+echo "bgood_low_fast_us = $&bgood_low_fast_us"
+echo "bgood_low_slow_us = $&bgood_low_slow_us"
+echo "bgood_low_us = $&bgood_low_us"
 echo "ioff_na = $&ioff_na"
 .endc
 .end

@@ -65,11 +65,28 @@ xmstn1 stn senseb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=
 xmstn2 sto senseb stn VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmstn3 stn sto VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* and with en
+* supply level
+* the loop runs from about 0.9 v, where the qualifier's flops need not hold a reset yet, so bgood
+* also waits for vdd to pass the vgs of xmsupdet plus the reference current's drop in xrsup. the
+* vgs falls and the drop grows from slow and cold to fast and hot, and on a 1 ms ramp bgood rises
+* at 1.05 v (ff_cold) to 1.24 v (ss_hot).
+* 500 kohm, 0.6 v at 1.25 ua
+xrsup VDD sup VSS sky130_fd_pr__res_high_po w=0.35 l=500
+* one reference unit
+xmsupsink sup vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsupdet supb sup VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* a quarter of a mirror unit
+xmsupload supb vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsupinvp supok supb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsupinvn supok supb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* and with en and the supply level
 xmnandp1 nando sto VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnandp2 nando EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnandp3 nando supok VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnandn1 nando sto nandm VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnandn2 nandm EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnandn2 nandm EN nands VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnandn3 nands supok VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum, holds the stack's middle high while en is low. a pull-down there would let sto
 * alone pull nando low and keep bgood up until the bias has collapsed.
 xmnandhold nandm EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -91,6 +108,12 @@ Cwire_enb enb VSS 3f
 Cwire_senseb senseb VSS 2f
 * wire load estimate
 Cwire_sto sto VSS 2f
+* wire load estimate, the resistor snake
+Cwire_sup sup VSS 10f
+* wire load estimate
+Cwire_supb supb VSS 2f
+* wire load estimate
+Cwire_supok supok VSS 2f
 * wire load estimate
 Cwire_nando nando VSS 2f
 * wire load estimate, bottom plate of csense (20% of 200 ff)
