@@ -35,11 +35,23 @@ Cclk_out clk 0 100f
 Cready ready 0 10f
 
 .tran 0.5n 120u 0 0.5n
+.csparam half_supply={0.5*vdd}
+.csparam end_window=120u
 .save v(xo) @m.xgm.msky130_fd_pr__nfet_01v8[vdsat] v(xi) v(en) v(agood) v(bgood) v(clksq) v(clk) v(ready) v(vdd)
 
 .control
 set num_threads=1
+
+* the run ends 4 us after READY rises, or at the end of the window when it never does
+stop when v(ready) > $&half_supply
 run
+let stopped_at = time[length(time) - 1]
+if stopped_at < end_window - 1n
+  delete all
+  let end_run = stopped_at + 4u
+  stop when time > $&end_run
+  resume
+end
 let vdsat = @m.xgm.msky130_fd_pr__nfet_01v8[vdsat]
 set wr_singlescale
 set wr_vecnames
