@@ -39,9 +39,13 @@ venv: $(PYTHON)
 sim: rtl pex
 	signoff sim $(CONFIG) $(BENCHES) --corner $(corner_name) $(at_list) --samples 0 --out build/sim
 
-crossings: rtl pex
-	signoff sim benches/crossings.toml negres steady bias_start jitter squarer_start \
-	  --corner ff_hot_low,ss_cold_passive_low,ff_hot_passive_high --samples 0 --out build/crossings
+# every bench of the circuit at the crossings of the ranges, outside CI
+CROSSING_BENCHES := negres steady supply jitter bias_start squarer_start squarer_swing startup power_ramp \
+  no_crystal off gate_loop model
+
+crossings: rtl pex $(PYTHON)
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) \
+	  --corner ff_hot_low,ss_cold_passive_low,ff_hot_passive_high --samples 0 -j 8 --out build/crossings
 
 # start-up over 8 mismatch samples at ss_cold, and the swing against the crystal's loss; outside CI
 RM_SWEEP := 120,160,180,200,250

@@ -8,6 +8,17 @@ import wave  # noqa: E402
 
 SUPPLIES = ("1.62", "1.8", "1.98")
 WINDOW = 2e-6
+SETTLED = 0.01
+
+
+def settled_swing(time, xi, supply):
+    """Swing over the last window, which must lie within 1% of the window before it."""
+    t_late, xi_late = wave.window(time, xi, time[-1] - WINDOW)
+    t_before, xi_before = wave.window(time, xi, time[-1] - 2 * WINDOW, time[-1] - WINDOW)
+    swing = wave.swing(t_late, xi_late)
+    if abs(wave.swing(t_before, xi_before) - swing) > SETTLED * swing:
+        raise wave.WaveError(f"the swing at {supply} V is still moving by more than {100 * SETTLED:g}%")
+    return swing
 
 
 def deviation_pct(swings):
@@ -24,8 +35,7 @@ def run():
     for supply in SUPPLIES:
         columns = wave.read_wrdata(os.path.join(folder, f"supply_{supply}.txt"))
         time = wave.column(columns, "time")
-        t_late, xi_late = wave.window(time, wave.column(columns, "v(xi)"), time[-1] - WINDOW)
-        swings[supply] = wave.swing(t_late, xi_late)
+        swings[supply] = settled_swing(time, wave.column(columns, "v(xi)"), supply)
         wave.emit(f"swing_{supply.replace('.', 'v')}_mv", 1e3 * swings[supply])
     wave.emit("deviation_pct", deviation_pct(swings))
 

@@ -17,7 +17,7 @@ Cm m2 xo 500f
 C0 xi xo 2p
 Ikick m2 m1 pwl(0 {ikick} 100n {ikick} 101n 0)
 
-.tran 0.1n 20u 0 0.2n
+.tran 0.1n 12u 0 0.5n
 .save v(xi) v(vdd)
 
 .control

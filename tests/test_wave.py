@@ -123,6 +123,18 @@ def test_supply_deviation_picks_worse_end():
     assert post_supply.deviation_pct({"1.62": 0.30, "1.8": 0.30, "1.98": 0.30}) == 0.0
 
 
+def test_supply_swing_must_have_settled():
+    time, xi = sine(0.3, cycles=100)
+    assert post_supply.settled_swing(time, xi, "1.8") == pytest.approx(0.3, rel=2e-3)
+    end = time[-1]
+    time, growing = sine(0.3, cycles=100, modulation=lambda t: 0.25 + 0.1 * t / end)
+    with pytest.raises(wave.WaveError):
+        post_supply.settled_swing(time, growing, "1.8")
+    time, falling = sine(0.3, cycles=100, modulation=lambda t: 0.35 - 0.1 * t / end)
+    with pytest.raises(wave.WaveError):
+        post_supply.settled_swing(time, falling, "1.8")
+
+
 def test_agood_ok():
     time = [k * 1e-7 for k in range(200)]
     good = [0.0] * 50 + [1.8] * 150
