@@ -15,7 +15,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - DR-1
      - A gate bias resistor from XO to XI forces equal DC levels, and the gate's DC level falls by about 0.26 V as the swing grows, so the drain leaves saturation at the conduction peak and the swing is set by clipping.
      - Serious
-     - The bias resistor is fed from a low-current source follower of XO (an nfet_01v8_lvt in weak inversion, with a 50 ns low-pass at its gate), which holds DC(XO) about 0.45 V above DC(XI).
+     - The bias resistor is fed from a low-current source follower of XO, which holds DC(XO) about one Vgs above DC(XI). The follower was first an nfet_01v8_lvt 0.45 V above XI. It is now a regular-threshold nfet_01v8 in weak inversion, about 0.55 V above XI, so that the drain keeps its margin at the larger swing of the fast corners.
      - ``steady`` prints ``xo_margin_mv`` at every corner, held to at least 50 mV by the project row ``xo_margin``.
    * - DR-2
      - A 20 uA steady core current cannot hold any allowed swing, because the crystal takes 12 to 15 uW at 300 mV.
@@ -30,7 +30,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - DR-4
      - A detector filter or coupling time constant of microseconds acts late against the scaled crystal's envelope, so the swing overshoots and AGOOD can fall and restart the count.
      - Serious
-     - The detector coupling is 46 ns, the VBP low-pass 50 ns and the bias diode node is held by 0.5 pF.
+     - The detector coupling is 46 ns (20 kohm against the attenuator's MIM units), and the bias diode node is held by 0.5 pF. The VBP low-pass, first 50 ns, is now 80 kohm into the source's gate, about 200 ns, which keeps the detector's ripple off the source and still lies well inside the scaled envelope's microsecond.
      - ``startup`` prints ``overshoot_pct`` and ``agood_edges``, and ``steady`` holds ``ripple_pct`` to 2%.
    * - DR-5
      - With a feedback resistor around the first squarer stage, its input DC level equals the mean of its output, so the duty cycle follows the trip point (36% at tt).
@@ -75,7 +75,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - R2-2
      - An AGOOD that is stuck high or trips far too early passes every row, because ``ready_us`` only gets shorter.
      - Serious
-     - ``startup`` gives no ``ready_us`` unless AGOOD starts low, rises at 75 to 95% of the final XI swing, and at least 1024 CLKSQ cycles separate that rise from the first CLK edge.
+     - ``startup`` gives no ``ready_us`` unless AGOOD starts low, rises, and at least 1024 CLKSQ cycles separate that rise from the first CLK edge. It first also required AGOOD to rise at 75 to 95% of the final XI swing. That window was removed when AGOOD's level came to be judged from the quasi-static runs (R4-1), because the scaled envelope reads high, and ``startup`` now prints the fraction (``agood_at_pct``) without judging it.
      - ``main_tt`` and ``main``, and the tests of the start-up measurement.
    * - R2-3
      - Mismatch can put the AGOOD threshold above the regulated swing at -20 C, so the count never starts while the swing is legal.

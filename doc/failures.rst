@@ -78,6 +78,9 @@ BGOOD pulsed high on a fast ramp
 Pull-down on the enable gate's middle node
    Holding the middle node of BGOOD's NAND low with EN let the sense node alone pull the NAND's output low, so BGOOD stayed high for about 3.4 us after EN fell at ss_cold, until the bias collapsed, and CLKSQ peaked at 100.8% of the supply after the fall. A PMOS gated by EN now holds that node high.
 
+BGOOD rose with the supply below 1 V
+   On a 1 ms supply ramp with EN tied high, the reference ran from about 0.9 V, and BGOOD passed half the supply at 0.96 V at tt, so it was never low with VDD above 1 V (``bgood_low_us`` read 0). A qualifier whose flops power up set needs its reset while the supply can hold it. BGOOD now also waits for a supply level, the Vgs of a small NMOS plus the reference current's drop in 500 kohm, which rises at 1.05 V (ff_cold) to 1.24 V (ss_hot) on that ramp.
+
 Squarer
 -------
 
@@ -161,6 +164,12 @@ Measures in a batch deck
 
 Qualifier flip-flops stayed unknown in the cosimulation
    The ngspice bridge sets the qualifier's inputs at time zero before Icarus' always blocks wait on them, so a BGOOD that is low from the start gave no negedge, the reset never acted, and CLK came out unknown. The cosimulation wrapper gives the reset input a 1 ps high pulse at time zero, which turns the low level into an event as a level-sensitive clear is in silicon. The RTL is unchanged.
+
+Icarus took the temperature for its folder
+   ``make sim CORNER=ss TEMP=-20 VDD=1.62`` stopped with "Error opening temporary file -20/...", because make exports a variable set on its command line to every recipe and iverilog takes ``TEMP`` as its folder for temporary files. The Makefile keeps ``TEMP`` out of the recipes' environment, and a test runs that line on a fresh copy of the project.
+
+A stop that stayed set
+   The start-up deck ends 4 us after READY rises by a second ``stop when`` on the time, after the first one on READY is deleted. Deleting it by number removed a ``.save`` instead, because ngspice numbers saves and stops together. The stop on READY stayed set, the run ended one step after READY, before the first CLK edge, and the bench gave no ready time. The deck deletes every stop, which leaves the saves in force.
 
 Parentheses in a post command
    A post command with ``v(en)`` as an argument failed in the shell that runs it. The scripts now take the bare node name.
