@@ -1,5 +1,8 @@
 """The gate_loop bench: loop gain of the gate-bias loop (XO, Rf and Cf, the follower, Rbias, XI
-and the transconductor) at start-up bias with no crystal.
+and the transconductor) at start-up bias, with the crystal's motional arm removed.
+
+The loop also closes through the crystal's C0 across XI and XO, which a missing crystal removes, so
+the loop gain is taken with C0 = 0 and with the crystal's 2 pF.
 
 The loop is broken at the follower's gate, which draws no DC current, so a very large inductor can
 keep the operating point while a very large capacitor injects the test signal. A copy of the
@@ -23,6 +26,7 @@ PREFIX = {"pierce_core": "x1.xcore.xpierce.", "xo_core": "x1.xcore."}
 BROKEN_SUFFIX = "_loop"
 START_HZ, STOP_HZ, PER_DECADE = 1.0, 1e9, 40
 LEAST_BGOOD_PCT = 90.0
+C0_CASES = (("c0_0", 0.0), ("c0_2p", 2e-12))
 
 
 class BenchError(Exception):
@@ -92,7 +96,16 @@ def top_level():
 def loop_deck(netlist, subckt):
     gate = PREFIX[subckt] + GATE_NETS[subckt]
     broken = gate + BROKEN_SUFFIX
-    return f"""xo16m gate-bias loop gain at start-up bias, no crystal
+    sweeps = []
+    for label, c0 in C0_CASES:
+        sweeps.append(f"""
+alter c0 = {c0:g}
+ac dec {PER_DECADE} {START_HZ:g} {STOP_HZ:g}
+let loop = -v({gate})/v({broken})
+let loop_re = real(loop)
+let loop_im = imag(loop)
+wrdata loop_{label}.txt loop_re loop_im""")
+    return f"""xo16m gate-bias loop gain at start-up bias, crystal's motional arm removed
 .include {os.environ['SIGNOFF_HEADER']}
 .include {netlist}
 .include xo16m_top.spice
@@ -103,7 +116,7 @@ Ren en_drive en 1k
 X1 xi xo en clksq agood bgood vdd vdd vdd 0 xo16m_rails
 Cclk clksq 0 100f
 Cagood agood 0 5f
-C0 xi xo 2p
+C0 xi xo {C0_CASES[-1][1]:g}
 
 * loop break at the follower's gate
 Lbreak {gate} {broken} 1e9
@@ -124,14 +137,10 @@ echo "op_idd_ua = $&op_idd_ua"
 echo "xi_dc_mv = $&xi_dc_mv"
 echo "xo_dc_mv = $&xo_dc_mv"
 
-ac dec {PER_DECADE} {START_HZ:g} {STOP_HZ:g}
-let loop = -v({gate})/v({broken})
-let loop_re = real(loop)
-let loop_im = imag(loop)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata loop.txt loop_re loop_im
+{"".join(sweeps)}
 .endc
 .end
 """
@@ -171,6 +180,20 @@ def loop_figures(frequency, loop):
         result["ugf_mhz"] = 1e-6 * ugf
         result["pm_deg"] = 180.0 + at_ugf
     return result
+
+
+def named_figures(results):
+    """The figures of each C0 case under names that carry the case before the unit, such as
+    pm_c0_0_deg, and the least margin of all cases as pm_deg."""
+    figures = {}
+    for label, result in results.items():
+        for name, value in result.items():
+            stem, _, unit = name.rpartition("_")
+            figures[f"{stem}_{label}_{unit}" if stem else f"{name}_{label}"] = value
+    margins = [result["pm_deg"] for result in results.values() if "pm_deg" in result]
+    if len(margins) == len(results):
+        figures["pm_deg"] = min(margins)
+    return figures
 
 
 def printed(log_text, name):
@@ -219,12 +242,13 @@ def main():
     if operating["op_bgood_pct"] < LEAST_BGOOD_PCT:
         raise BenchError(f"BGOOD is at {operating['op_bgood_pct']:.3g}% of the supply at the operating point")
 
-    result = loop_figures(*read_loop(os.path.join(folder, "loop.txt")))
-    result["op_idd_ua"] = operating["op_idd_ua"]
-    for name, value in result.items():
+    results = {label: loop_figures(*read_loop(os.path.join(folder, f"loop_{label}.txt"))) for label, _ in C0_CASES}
+    for name, value in named_figures(results).items():
         wave.emit(name, value)
-    if not result["unity_crossings"]:
-        raise BenchError(f"the loop gain never crosses unity between {START_HZ:g} Hz and {STOP_HZ:g} Hz")
+    wave.emit("op_idd_ua", operating["op_idd_ua"])
+    for label, result in results.items():
+        if not result["unity_crossings"]:
+            raise BenchError(f"with {label} the loop gain never crosses unity between {START_HZ:g} Hz and {STOP_HZ:g} Hz")
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@ xo16m with no crystal, the amplitude-good flag and the qualified clock must stay
 .include spice/xo16m.spice
 
 .param ten=2u
+.param c0=2p
 
 VDD vdd 0 {vdd}
 Vcore vdd vdd_core 0
@@ -13,8 +14,8 @@ X1 xi xo en clksq agood bgood vdd_core vdd_bias vdd_squarer 0 xo16m_rails
 Cclk clksq 0 100f
 Cagood agood 0 5f
 
-* crystal with its motional arm removed
-C0 xi xo 2p
+* crystal with its motional arm removed, or no crystal at all with c0 = 0
+C0 xi xo {c0}
 
 * clock-ready qualifier, the rtl in icarus
 Abridge_in [clksq bgood agood] [clksq_d bgood_d agood_d] to_logic

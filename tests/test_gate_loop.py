@@ -142,6 +142,42 @@ def test_deck_breaks_the_named_node(monkeypatch):
     assert "Lbreak x1.xcore.xpierce.fg x1.xcore.xpierce.fg_loop 1e9" in schematic
 
 
+def test_deck_runs_without_and_with_c0(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    deck = gate_loop.loop_deck("cells_broken.spice", "xo_core")
+    assert "C0 xi xo 2e-12" in deck
+    first, second = deck.index("alter c0 = 0\n"), deck.index("alter c0 = 2e-12\n")
+    assert first < deck.index("wrdata loop_c0_0.txt") < second < deck.index("wrdata loop_c0_2p.txt")
+    assert deck.count("ac dec 40 1 1e+09") == 2
+
+
+def test_figures_named_by_case():
+    results = {"c0_0": gate_loop.loop_figures(*sweep(two_pole(100.0, 1e4, 0.3e6))),
+               "c0_2p": gate_loop.loop_figures(*sweep(two_pole(100.0, 1e4, 3e6)))}
+    figures = gate_loop.named_figures(results)
+    assert figures["pm_c0_0_deg"] == pytest.approx(31.68, abs=0.1)
+    assert figures["pm_c0_2p_deg"] == pytest.approx(72.98, abs=0.1)
+    assert figures["dc_gain_c0_0_db"] == pytest.approx(40.0, abs=0.01)
+    assert figures["unity_c0_2p_crossings"] == 1
+    assert figures["ugf_c0_2p_mhz"] > figures["ugf_c0_0_mhz"]
+    assert figures["pm_deg"] == pytest.approx(31.68, abs=0.1)
+
+
+def test_least_margin_in_either_order():
+    low = gate_loop.loop_figures(*sweep(two_pole(100.0, 1e4, 0.3e6)))
+    high = gate_loop.loop_figures(*sweep(two_pole(100.0, 1e4, 3e6)))
+    assert gate_loop.named_figures({"c0_0": low, "c0_2p": high})["pm_deg"] == pytest.approx(31.68, abs=0.1)
+    assert gate_loop.named_figures({"c0_0": high, "c0_2p": low})["pm_deg"] == pytest.approx(31.68, abs=0.1)
+
+
+def test_case_without_crossing_gives_no_least_margin():
+    results = {"c0_0": gate_loop.loop_figures(*sweep(two_pole(0.5, 1e4, 1e6))),
+               "c0_2p": gate_loop.loop_figures(*sweep(two_pole(100.0, 1e4, 3e6)))}
+    figures = gate_loop.named_figures(results)
+    assert "pm_c0_0_deg" not in figures and "pm_deg" not in figures
+    assert figures["unity_c0_0_crossings"] == 0
+
+
 def test_missing_follower_fails():
     text = read("gate_loop_schematic.spice").replace("XMfol VDD FG XB", "XMfol VDD XB XB")
     with pytest.raises(gate_loop.BenchError, match="no follower"):

@@ -365,7 +365,8 @@ def write(run, supply_values, temperature_values, scaled, target, curves):
         ("rneg_model", "Model against transistors, start-up negative resistance"),
         ("agood_static", "AGOOD set level, static, share of the final swing"),
         ("ready_swing", "Swing at READY, real crystal, share of the final swing"),
-        ("gate_loop_pm", "Phase margin of the gate-bias loop, start-up bias"),
+        ("gate_loop_pm_c0_0", "Phase margin of the gate-bias loop, start-up bias, no crystal (C0 = 0)"),
+        ("gate_loop_pm_c0_2p", "Phase margin of the gate-bias loop, start-up bias, C0 = 2 pF"),
         ("swing_supply", "Swing change at the supply ends"),
     ]
     lines += table(["Parameter", "Minimum", "Typical", "Maximum", "Unit", "Limit", "Source"],
