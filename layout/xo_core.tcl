@@ -97,6 +97,7 @@ device pierce_xrf sky130_fd_pr__res_high_po_0p35 {w 0.35 l 8.81 nx 12 snake 1}
 device pierce_xrbias sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $rbias_l nx $rbias_nx snake 1]
 device pierce_xcf sky130_fd_pr__cap_mim_m3_1 {w 15.5 l 15.5}
 device pierce_xcxb sky130_fd_pr__cap_mim_m3_1 {w 22 l 22}
+device pierce_xcm sky130_fd_pr__cap_mim_m3_1 {w 22 l 22}
 
 load pierce
 
@@ -106,6 +107,8 @@ set xcf 10.9
 set ycf 14.85
 set xcxb 32.7
 set ycxb 11.6
+set xcm 30.0
+set ycm 68.5
 set xn 9.6
 set xf 21.8
 set xs 36.1
@@ -319,6 +322,20 @@ for {set row 0} {$row < $sink_rows} {incr row} {
 }
 rect m3 [expr {$xrb2 - 0.25}] 24.05 [expr {$xrb2 + 0.25}] [expr {$ys + ($sink_rows - 1) * 3.26 - 0.195}]
 rect m4 [expr {$xrb2 - 0.25}] 22.3 [expr {$xrb2 + 0.25}] 25.2
+
+# miller capacitor above the pmos array, bottom plate on xo from the trunk, top plate down the
+# joining edge to xi. The generator puts the bottom plate's metal4 strip on the right margin, so the
+# top plate leaves from its lower edge.
+place pierce_xcm $xcm $ycm
+rect m3 0.2 [expr {[ry 2] + 0.85}] 0.7 [expr {$ycm + 0.25}]
+rect m3 0.2 [expr {$ycm - 0.25}] [expr {$xcm - 11.73}] [expr {$ycm + 0.25}]
+set x [expr {$xcm + 9.0}]
+set y [expr {$ycm - 12.0}]
+rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$ycm - 10.5}]
+rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] 45.75 [expr {$y + 0.25}]
+rect m4 45.25 26.1 45.75 [expr {$y + 0.25}]
+via2 45.5 26.1
+via3 45.5 26.1
 
 # regulator part, cell regulator: every device of vittoz_regulator but XMpd, which sits in the pierce
 # source array. Origin on the joining edge, y as in the pierce part.
