@@ -134,22 +134,31 @@ def state_pattern(stop):
     return " ".join(f"{time:.9g} {{{level}*vdd}}" for time, level in points)
 
 
+def comparator_hold(netlist, stop):
+    """Bench sources that hold the comparator's decision node at VR, through a follower that
+    draws nothing from VR, and force the trigger's output node."""
+    decision = inner_node(netlist, "xregulator", "c")
+    reference = inner_node(netlist, "xregulator", "vr")
+    trigger = inner_node(netlist, "xregulator", "n1")
+    return f"""\
+* decision node at vr, and trigger state
+Ehold hold_level 0 {reference} 0 1
+Vhold {decision} hold_level 0
+Vstate {trigger} 0 pwl({state_pattern(stop)})
+"""
+
+
 def locus_deck(netlist, iref_step, ramp, c_xi, held, output):
     """The motional arm as a current source whose amplitude ramps from zero. With held set, the
-    AGOOD comparator's node is held at mid-supply and the Schmitt trigger's output node is
-    forced high and low in turn, so that the comparator's current gives the static set level
-    (hysteresis sink on) and release level (off) without the slow slew of that node. The held
-    trigger draws crowbar current, so the regulator's own current comes from the other runs."""
+    AGOOD comparator's decision node is held at VR's level, where the comparator trips, and the
+    Schmitt trigger's output node is forced high and low in turn, so that the current into the
+    held node gives the static set level (hysteresis sink on) and release level (off) without
+    the slow slew of that node. The held trigger draws crowbar current, so the regulator's own
+    current comes from the other runs."""
     vectors = "v(xi) v(xo) v(clksq) v(agood) v(envelope) v(vdd) i(vcore) i(vbias) i(vsquarer)"
     hold = ""
     if held:
-        comparator = inner_node(netlist, "xregulator", "c")
-        trigger = inner_node(netlist, "xregulator", "n1")
-        hold = f"""\
-* comparator node and trigger state
-Vhold {comparator} 0 {{0.5*vdd}}
-Vstate {trigger} 0 pwl({state_pattern(SLOW_END + ramp)})
-"""
+        hold = comparator_hold(netlist, SLOW_END + ramp)
         vectors += " i(vhold)"
     stop = SLOW_END + ramp
     # XO swings against XI near the equilibrium, so the source also drives twice C0

@@ -40,30 +40,41 @@ XCvr VR VDD sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ holds vr against the gate
 XMdet P G VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ weak inversion at rest
 
 * amplitude good
-* With c held at mid-supply the extracted core sets agood at 67% (ff_hot) to
-* 78% (ss_cold) of the final swing and releases it at 61 to 73%. The copy and
-* the threshold mirror see c while the replica and the rest mirror see vr, and
-* that difference moves their current ratio by about 6% either way over the
-* corners, which is most of the spread. One threshold finger more lifts ff_hot
-* to 72% but puts the set level at ss_cold within 3% of a 120 ohm crystal's
-* swing, where agood no longer rises, so ff_hot is left under 70%.
+* The copy and the threshold mirror meet at c, and agood is decided where c
+* crosses vr, so that they see the drain voltages of the replica and the rest
+* mirror, which set the detector's own current. With c held at vr the static
+* set and release levels, in percent of the final swing, are 72.8 and 67.6 at
+* tt, 73.9 and 68.5 at ss_hot, 74.4 and 69.0 at ss_cold, 72.3 and 66.4 at
+* ff_cold, and 72.2 and 66.5 at ff_hot (schematic).
 XMdetg C G VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=55 nf=11 ad=8.7 as=8.7 pd=63.48 ps=63.48 $ 11/8 of the detector, which places the set level between whole mirror fingers
 XMhsw C N1 H VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCcmp C VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ comparator filter
 XMoffc C ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* The detector pulses ripple c by about 0.2 V peak to peak, so c is filtered
-* again and then drives a Schmitt trigger. Its feedback acts on the falling
-* trip only, which sits about 0.2 V under the rising one. The rising trip stays
-* just under mid-supply because c has little output resistance, and a trip
-* 0.2 V higher needed 5% more current than the static level, so agood never
-* rose with a 120 ohm crystal at ss_cold.
-XRcf C CF VSS sky130_fd_pr__res_high_po w=0.35 l=103 $ 100 kohm
-XCcf CF VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ 50 ns
-XMs1n N1 CF SN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMs2n SN CF VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMs1p N1 CF SP VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMs2p SP CF VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* comparator of c against vr
+* An offset here moves the set level very little, because the current into c
+* changes by only about a quarter per volt, so the pair is small.
+XMcpc D C T VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion at 0.125 uA
+XMcpr M VR T VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as its partner
+XMcld D M VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, the pair's size
+XMclm M M VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as its partner
+XMctail T IREF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.25 uA
+XCcf D VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ averages the detector ripple, which switches the pair, over several cycles
+
+* The pair's output cannot fall below its tail node, about two thresholds under
+* vdd, so a pmos with a mirrored sink brings it to full swing.
+XMcs E D VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trips about a threshold under vdd against the sink
+XMcsink E IREF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.25 uA
+XMoffd D EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ d high with en low, so xmcs is off
+XMoffe E ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ e and agood low with en low
+
+* schmitt trigger and output
+* Its feedback acts on the falling trip only, which sits about 0.2 V under the
+* rising one.
+XMs1n N1 E SN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMs2n SN E VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMs1p N1 E SP VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMs2p SP E VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMs3p VSS N1 SP VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as strong as the stack it shunts, for 0.2 V of hysteresis at every corner
 XMi2n AGOOD N1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMi2p AGOOD N1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

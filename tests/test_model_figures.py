@@ -75,3 +75,30 @@ def test_squarer_that_never_swings_never_switches_in_the_model():
     cycles = slow_start([0] * 30 + [1] * (fit_model.SQUARER_CYCLES - 1) + [0] * 5)
     assert fit_model.squarer_threshold(cycles) == fit_model.NEVER_SWITCHES_V
     assert fit_model.NEVER_SWITCHES_V > 10 * fit_model.SWING_PEAK
+
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+
+def hold_lines(netlist):
+    text = fit_model.comparator_hold(os.path.join(CASES, netlist), 3 * fit_model.HOLD_HALF_PERIOD)
+    return {line.split()[0]: line.split()[1:] for line in text.splitlines() if line and line[0] != "*"}
+
+
+def test_hold_follows_vr_in_the_schematic():
+    lines = hold_lines("regulator_schematic.spice")
+    assert lines["Ehold"] == ["hold_level", "0", "x1.xcore.xregulator.vr", "0", "1"]
+    assert lines["Vhold"] == ["x1.xcore.xregulator.c", "hold_level", "0"]
+    assert lines["Vstate"][0] == "x1.xcore.xregulator.n1"
+
+
+def test_hold_follows_vr_in_the_extraction():
+    lines = hold_lines("regulator_extracted.spice")
+    assert lines["Ehold"] == ["hold_level", "0", "x1.xcore.xregulator_vr", "0", "1"]
+    assert lines["Vhold"] == ["x1.xcore.xregulator_c", "hold_level", "0"]
+    assert lines["Vstate"][0] == "x1.xcore.xregulator_n1"
+
+
+def test_hold_needs_its_netlist():
+    with pytest.raises(OSError):
+        hold_lines("no_such_netlist.spice")
