@@ -353,17 +353,22 @@ proc regulator_devices {} {
     device regulator_xcp sky130_fd_pr__cap_mim_m3_1 {w 15.5 l 15.5}
     device regulator_xccf sky130_fd_pr__cap_mim_m3_1 {w 15.5 l 15.5}
 
-    # The bends shorten the extracted length: 4 x 5.94 um gives 19.99 um, 7 x 12.2 um gives 82.02 um
-    # and 12 x 8.81 um gives 102.99 um.
+    # The bends shorten the extracted length: 4 x 5.94 um gives 19.99 um and 7 x 12.2 um gives
+    # 82.02 um.
     device regulator_xrg sky130_fd_pr__res_high_po_0p35 {w 0.35 l 5.94 nx 4 snake 1}
     device regulator_xrbp sky130_fd_pr__res_high_po_0p35 {w 0.35 l 12.2 nx 7 snake 1}
-    device regulator_xrcf sky130_fd_pr__res_high_po_0p35 {w 0.35 l 8.81 nx 12 snake 1}
 
     # trigger, inverter and enable devices, nmos gates up and pmos gates down
     device regulator_n05 sky130_fd_pr__nfet_01v8 {w 0.5 l 0.15 nf 1 guard 0 topc 1 botc 0}
     device regulator_n1 sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1 guard 0 topc 1 botc 0}
     device regulator_p1 sky130_fd_pr__pfet_01v8 {w 1 l 0.15 nf 1 guard 0 topc 0 botc 1}
     device regulator_p2 sky130_fd_pr__pfet_01v8 {w 2 l 0.15 nf 1 guard 0 topc 0 botc 1}
+
+    # comparator devices
+    device regulator_n2l1 sky130_fd_pr__nfet_01v8 {w 2 l 1 nf 1 guard 0 topc 1 botc 0}
+    device regulator_n2l2 sky130_fd_pr__nfet_01v8 {w 2 l 2 nf 1 guard 0 topc 1 botc 0}
+    device regulator_p2l1 sky130_fd_pr__pfet_01v8 {w 2 l 1 nf 1 guard 0 topc 0 botc 1}
+    device regulator_p1l1 sky130_fd_pr__pfet_01v8 {w 1 l 1 nf 1 guard 0 topc 0 botc 1}
 }
 
 proc regulator_stack {x y} {
@@ -645,29 +650,37 @@ proc regulator {} {
         40.0 {regulator_n1 C VSS ENB} {}
         42.0 {regulator_n05 ENB VSS EN} {regulator_p1 ENB VDD EN}
         44.0 {} {regulator_p1 VBP VDD EN}
-        46.0 {regulator_n05 N1 SN CF} {regulator_p1 N1 SP CF}
-        48.0 {regulator_n05 SN VSS CF} {regulator_p1 SP VDD CF}
+        46.0 {regulator_n05 N1 SN E} {regulator_p1 N1 SP E}
+        48.0 {regulator_n05 SN VSS E} {regulator_p1 SP VDD E}
         50.5 {} {regulator_p1 SP VSS N1}
         53.0 {regulator_n1 AGOOD VSS N1} {regulator_p2 AGOOD VDD N1}
         55.0 {regulator_n1 C H N1} {}
+        58.8 {regulator_n1 E VSS ENB} {regulator_p1 D VDD EN}
+        61.7 {regulator_n2l2 E VSS IREF} {regulator_p1l1 E VDD D}
+        67.0 {regulator_n2l1 D T C} {regulator_p2l1 D VDD M}
+        70.0 {regulator_n2l1 M T VR} {regulator_p2l1 M VDD M}
+        73.6 {regulator_n2l2 T VSS IREF} {}
     }
     # gate pad edge, strip offset and strip extent of each cell
     set shapes {
         regulator_n05 {0.485 0.22 -0.405 0.095} regulator_n1 {0.735 0.22 -0.655 0.345}
         regulator_p1 {-0.755 0.22 -0.32 0.68} regulator_p2 {-1.255 0.22 -0.82 1.18}
+        regulator_n2l1 {1.235 0.645 -1.155 0.845} regulator_n2l2 {1.235 1.145 -1.155 0.845}
+        regulator_p2l1 {-1.255 0.645 -0.82 1.18} regulator_p1l1 {-0.755 0.645 -0.32 0.68}
     }
     set ygate_n 28.9
     set ygate_p 32.75
-    set tracks {ENB 29.4 EN 30.1 CF 30.8 N1 31.5 AGOOD 32.2}
+    # the comparator's nets share the tracks to the right of the trigger's
+    set tracks {ENB 29.4 EN 30.1 E 30.8 N1 31.5 AGOOD 32.2 IREF 29.4 C 30.8 D 31.5 VR 31.5}
     set ytap_p 36.6
     # strips that end on a track below the nmos or above the pmos; the rest take a via stack
-    set nmos_tracks {VSS 25.2 C 26.0 SN 26.7}
+    set nmos_tracks {VSS 25.2 C 26.0 SN 26.7 T 26.0 E 26.7}
     set pmos_tracks {VDD 36.6 SP 35.8}
 
-    rect nwell 36.6 [expr {$ygate_p - 0.1}] 57.0 [expr {$ytap_p + 0.5}]
-    regulator_tap 36.8 56.6 $yvss psd psc
-    regulator_tap 36.8 56.6 $ytap_p nsd nsc
-    foreach x {37.5 45.0 56.0} {
+    rect nwell 36.6 [expr {$ygate_p - 0.1}] 75.0 [expr {$ytap_p + 0.5}]
+    regulator_tap 36.8 75.4 $yvss psd psc
+    regulator_tap 36.8 74.6 $ytap_p nsd nsc
+    foreach x {37.5 45.0 56.0 65.0 72.0} {
         via1 $x $yvss
         via1 $x $ytap_p
     }
@@ -695,6 +708,7 @@ proc regulator {} {
                     dict set stacks $net $kind [list $xs $ystack]
                 }
             }
+            if {![dict exists $tracks $gate]} continue
             set yt [dict get $tracks $gate]
             rect m1 [expr {$x - 0.115}] [expr {min($yt, $ygate)}] [expr {$x + 0.115}] [expr {max($yt, $ygate)}]
             via1 $x $yt
@@ -718,6 +732,33 @@ proc regulator {} {
     }
     lassign [dict get $stacks VBP p] x y
     via1 $x $yvbp
+
+    # comparator: e to the trigger's track, d and m from the nmos to the pmos strips, the load
+    # gates joined at their pads, and c, vr and iref from the mirror array's buses
+    set x 61.055
+    regulator_m3 $x [expr {[dict get $nmos_tracks E] - 0.25}] 33.935
+    via2 $x [dict get $nmos_tracks E]
+    via2 $x [dict get $tracks E]
+    dict lappend reach E $x
+    set x 58.58
+    regulator_link $x 33.685 [dict get $tracks D]
+    via2 $x [dict get $tracks D]
+    dict lappend reach D $x
+    foreach x {66.355 69.355} {
+        regulator_link $x 27.51 34.185
+    }
+    via2 66.355 [dict get $tracks D]
+    via3 66.355 [dict get $tracks E]
+    dict lappend reach D 66.355
+    rect m1 66.52 32.75 70.48 32.98
+    rect m1 69.24 32.75 69.6 33.3
+    foreach {net x target} [list C 67.9 [expr {$yn - 1.6}] VR 71.0 [expr {$yn - 0.9}] IREF 74.4 [expr {$yn + 1.5}]] {
+        set y [dict get $tracks $net]
+        regulator_link $x $y $target
+        via2 $x $y
+        via2 $x $target
+        dict lappend reach $net $x
+    }
     set x 39.78
     regulator_stack $x 26.0
     regulator_link $x 26.0 [expr {$yn - 1.6}]
@@ -725,16 +766,14 @@ proc regulator {} {
 
     # tracks, en and agood out to the right edge
     set xcf [expr {$right - 11.3}]
-    set xcf_stack 68.5
     dict lappend reach EN $right
     dict lappend reach AGOOD $right
-    dict lappend reach CF [expr {$xcf - 4.565}] $xcf_stack
     foreach {net y} $tracks {
         set xs [dict get $reach $net]
         rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.15}] \
             [expr {min($right, [tcl::mathfunc::max {*}$xs] + 0.2)}] [expr {$y + 0.15}]
     }
-    foreach {net x1 x2} {C 39.6 55.0 SN 45.9 48.1} {
+    foreach {net x1 x2} {C 39.6 55.0 SN 45.9 48.1 E 58.38 61.255 T 67.445 72.655} {
         set y [dict get $nmos_tracks $net]
         rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
     }
@@ -742,30 +781,11 @@ proc regulator {} {
     rect m2 45.6 [expr {$y - 0.15}] 50.5 [expr {$y + 0.15}]
     rect m2 36.8 [expr {$ytap_p - 0.15}] [expr {$xtrunk_vdd + 0.25}] [expr {$ytap_p + 0.15}]
 
-    # comparator filter, the resistor under its capacitor
+    # comparator output capacitor, top plate from d's link
     set ycf 34.0
     place regulator_xccf $xcf $ycf
-    place regulator_xrcf $xcf $ycf 180
-    set x1 [expr {$xcf - 4.565}]
-    set x2 [expr {$xcf + 4.565}]
-    mcon $x1 [expr {$ycf + 3.3}]
-    mcon $x2 [expr {$ycf + 3.3}]
-    rect m1 [expr {$x1 - 0.15}] [dict get $tracks CF] [expr {$x1 + 0.15}] [expr {$ycf + 3.3}]
-    via1 $x1 [dict get $tracks CF]
-    set x3 [expr {$right - 1.6}]
-    rect m1 [expr {$x2 - 0.15}] [expr {$ycf + 3.3}] [expr {$x2 + 0.15}] [expr {$ycf + 4.0}]
-    via1 $x2 [expr {$ycf + 4.0}]
-    rect m2 [expr {$x2 - 0.16}] [expr {$ycf + 3.85}] $x3 [expr {$ycf + 4.15}]
-    via2 $x3 [expr {$ycf + 4.0}]
-    regulator_link $x3 [expr {$ycf + 4.0}] [expr {$yn - 1.6}]
-    via2 $x3 [expr {$yn - 1.6}]
-    via2 $xcf_stack [dict get $tracks CF]
-    via3 $xcf_stack [dict get $tracks CF]
-    set y [dict get $tracks CF]
-    rect m4 [expr {$xcf_stack - 0.25}] [expr {$y - 0.25}] [expr {$xcf - 7.0}] [expr {$y + 0.25}]
-    mcon $xcf [expr {$ycf - 4.97}]
-    rect m1 [expr {$xcf - 0.15}] $yvss [expr {$xcf + 0.15}] [expr {$ycf - 4.97}]
-    via1 $xcf $yvss
+    set y [dict get $tracks E]
+    rect m4 [expr {66.355 - 0.25}] [expr {$y - 0.25}] [expr {$xcf - 7.0}] [expr {$y + 0.25}]
     rect m3 [expr {$xcf + 0.8}] [expr {$yvss - 0.25}] [expr {$xcf + 1.8}] [expr {$ycf - 7.0}]
     via2 [expr {$xcf + 1.3}] $yvss
 
