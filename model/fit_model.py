@@ -97,6 +97,38 @@ echo "c_xi_pf = $&c_xi_pf"
 """
 
 
+def cross_deck():
+    """XO held at AC ground by a large capacitor and XI driven through another, with no crystal
+    and the enable low. With the bias off no path through the transconductor or the regulator
+    adds to the current out of XO's capacitor, which is then the XI-XO capacitance's."""
+    return deck_head("xo16m model bench, capacitance between the pins") + """\
+VDD vdd 0 {vdd}
+VEN en_drive 0 0
+Ren en_drive en 1k
+X1 xi xo en clksq agood bgood vdd 0 xo16m
+Cclk clksq 0 100f
+Cagood agood 0 5f
+Cdrive drive xi 1
+Vdrive drive 0 dc 0 ac 1
+Cshort xo short 1
+Vshort short 0 dc 0 ac 0
+
+.ac lin 1 16e6 16e6
+
+.control
+set num_threads=1
+run
+let omega = 2*pi*16e6
+let y = i(vshort)/v(xi)
+let c_cross_pf = 1e12*imag(y)/omega
+let gm_ms = -1e3*real(y)
+echo "c_cross_pf = $&c_cross_pf"
+echo "gm_cross_ms = $&gm_ms"
+.endc
+.end
+"""
+
+
 def enable_deck():
     return deck_head("xo16m model bench, bias start-up after the enable") + """\
 VDD vdd 0 {vdd}
@@ -258,7 +290,7 @@ def read_columns(path):
     return {name.lower(): data[:, index] for index, name in enumerate(names)}
 
 
-def cycle_figures(columns):
+def cycle_figures(columns, c_cross=0.0):
     """Per 16 MHz cycle: the fundamentals at XI and of the transconductor's current, its mean
     current, the negative resistance seen by the source, and the regulator's state."""
     count = len(columns["time"]) // SAMPLES
@@ -283,11 +315,12 @@ def cycle_figures(columns):
     v_xo = v_xi - v_arm
     amplitude = np.abs(v_xi)
     omega = 2 * np.pi * FREQUENCY
-    c0 = CRYSTAL["C0_F"]
+    # the core's own capacitance between the pins acts with the crystal's C0
+    c0 = CRYSTAL["C0_F"] + c_cross
     with np.errstate(divide="ignore", invalid="ignore"):
         gm = np.real(i_core * np.conj(v_xi)) / amplitude**2
         rneg = -np.real(v_arm * np.conj(i_arm)) / np.abs(i_arm) ** 2
-        # what each pin carries besides C0 and the transconductor
+        # what each pin carries to ground besides the transconductor
         y_xi = (i_arm - 1j * omega * c0 * v_arm) / v_xi
         y_xo = (-i_arm - i_core + 1j * omega * c0 * v_arm) / v_xo
     vdd = columns["v(vdd)"][-1]
@@ -548,13 +581,17 @@ def main():
     negres = run_deck("negres", negres_deck())
     rneg_start = printed(negres, "rneg_ohm")
     c_xi = printed(negres, "c_xi_pf") * 1e-12
+    c_cross = printed(run_deck("cross", cross_deck()), "c_cross_pf") * 1e-12
+    if not 0.0 < c_cross < 10e-12:
+        raise BenchError(f"the capacitance between the pins reads {1e12 * c_cross:.4g} pF")
     bias_delay = printed(run_deck("enable", enable_deck()), "bias_delay_us") * 1e-6
     # the three loci and the steady state do not depend on each other
     decks = [(f"locus_{name}",
               locus_deck(netlist, step, RAMP[name], c_xi, name == "nominal", f"locus_{name}.txt"))
              for name, step in IREF_STEPS.items()]
     run_decks(decks + [("steady", steady_deck())])
-    runs = {name: cycle_figures(read_columns(os.path.join(folder, f"locus_{name}.txt"))) for name in IREF_STEPS}
+    runs = {name: cycle_figures(read_columns(os.path.join(folder, f"locus_{name}.txt")), c_cross)
+            for name in IREF_STEPS}
     swing_tran = transistor_swing(folder)
 
     # transconductor
@@ -584,6 +621,7 @@ def main():
 
     parameters = dict(CRYSTAL)
     parameters.update(
+        C0_F=CRYSTAL["C0_F"] + c_cross,
         C1_F=float(np.median(nominal["c_xi"][loaded])),
         C2_F=float(np.median(nominal["c_xo"][loaded])),
         G_XI_S=float(np.median(nominal["g_xi"][loaded])),
@@ -621,6 +659,7 @@ def main():
         "rneg_model_start_ohm": rneg_model_start,
         "rneg_err_pct": rneg_error_pct(rneg_model_start, rneg_start),
         "rneg_at_swing_ohm": rneg_direct,
+        "c_cross_pf": 1e12 * c_cross,
         "c_xi_pf": 1e12 * parameters["C1_F"],
         "c_xo_pf": 1e12 * parameters["C2_F"],
         "g_xi_us": 1e6 * parameters["G_XI_S"],
