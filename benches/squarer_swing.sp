@@ -1,4 +1,4 @@
-squarer duty cycle and edges at the least and the largest swing
+squarer duty cycle and edges at the least and the largest swing, and its current with no swing
 
 .include spice/beta_multiplier.spice
 .include spice/squarer.spice
@@ -30,7 +30,13 @@ Vsquarer500 vdd vsq500 0
 Vbias500 vdd vbias500 0
 X500 clk500 xo500 en vsq500 vbias500 vdd 0 fed_squarer swing=0.5
 
+* no swing, the input at its trip point, where a stage limited by its devices rather than its bias draws most
+Vsquarer0 vdd vsq0 0
+Vbias0 vdd vbias0 0
+X0 clk0 xo0 en vsq0 vbias0 vdd 0 fed_squarer swing=0
+
 .save time v(vdd) v(clk200) v(clk500) v(xo200) v(xo500) i(vsquarer200) i(vbias200) i(vsquarer500) i(vbias500)
++ v(clk0) i(vsquarer0)
 .control
 set num_threads=1
 
@@ -44,6 +50,8 @@ let vmid = 0.5*vsup
 let v20 = 0.2*vsup
 let v80 = 0.8*vsup
 let tw = time[last] - 10*61.0128e-9
+let tend = time[last]
+let idd_least = 1e9
 
 foreach fig 200 500
   * whole periods at the end
@@ -85,6 +93,20 @@ foreach fig 200 500
   echo "xo_swing_{$fig}_mv = $&swing"
   echo "idd_{$fig}_ua = $&idd"
   echo "idd_bias_{$fig}_ua = $&idd_bias"
+  if idd lt idd_least
+    let idd_least = idd
+  end
 end
+
+* no swing, over the same ten periods
+meas tran isq0 avg i(vsquarer0) from=$&tw to=$&tend
+meas tran clk0_min min v(clk0) from=$&tw to=$&tend
+meas tran clk0_max max v(clk0) from=$&tw to=$&tend
+let idd_noswing = 1e6*isq0
+let noswing_ratio = idd_noswing/idd_least
+let clk_noswing_pp_pct = 100*(clk0_max - clk0_min)/vsup
+echo "idd_noswing_ua = $&idd_noswing"
+echo "clk_noswing_pp_pct = $&clk_noswing_pp_pct"
+echo "noswing_ratio = $&noswing_ratio"
 .endc
 .end

@@ -10,23 +10,27 @@ POLY = "sky130_fd_pr__res_high_po"
 
 # unit devices, (model, w, l) in um
 UNITS = {
-    "head": (PFET, 2, 2),
+    "head": (PFET, 4, 4),
     "tail": (NFET, 2, 4),
     "inp": (PFET, 1.2, 0.18),
     "inn": (NFET, 1, 1),
+    "capn": (NFET, 10, 10),
+    "capp": (PFET, 10, 10),
 }
 
 REASONS = {
-    "head": "twice the pmos diode, deep in triode at the trip point",
-    "tail": "twice the nmos diode, deep in triode at the trip point",
+    "head": "half of IBSQ, saturated, so the stage's current is three times IBSQ",
+    "tail": "half of IBSQ, ten of them to the heads' six, so the tails sit in triode near VSS",
     "inp": "short, gain near 30 at the trip point",
     "inn": "long, 1 um2 each against flicker noise",
+    "capn": "0.8 pF inverted channel, holds the head node to the rail at 16 MHz",
+    "capp": "0.8 pF inverted channel, holds the tail node to the rail at 16 MHz",
 }
 
 # unit counts of the first stage, its replica and the second stage
-STAGE = {"head": 15, "tail": 15, "inp": 10, "inn": 10}
-REPLICA = {"head": 6, "tail": 6, "inp": 4, "inn": 4}
-SECOND = {"head": 3, "tail": 0, "inp": 2, "inn": 2}
+STAGE = {"head": 6, "tail": 10, "inp": 10, "inn": 10, "capn": 12, "capp": 12}
+REPLICA = {"head": 3, "tail": 5, "inp": 5, "inn": 5, "capn": 0, "capp": 0}
+SECOND = {"head": 3, "tail": 0, "inp": 2, "inn": 2, "capn": 4, "capp": 0}
 
 
 def junctions(width, fingers):
@@ -42,7 +46,7 @@ def junctions(width, fingers):
 
 
 def mos(name, drain, gate, source, model, width, length, fingers=1, reason=None):
-    bulk = "VSS" if model == NFET else "VDD"
+    bulk = "VSS" if "nfet" in model else "VDD"
     line = (f"{name} {drain} {gate} {source} {bulk} {model} w={width:g} l={length:g} nf={fingers} "
             f"{junctions(width, fingers)}")
     return line + (f" $ {reason}" if reason else "")
@@ -63,6 +67,8 @@ def limited_inverter(prefix, counts, output, input_node, reasons):
         *units(prefix, "tail", counts["tail"], tails, "nbf", "VSS", reasons.get("tail")),
         *units(prefix, "inp", counts["inp"], output, input_node, heads, reasons.get("inp")),
         *units(prefix, "inn", counts["inn"], output, input_node, tails, reasons.get("inn")),
+        *units(prefix, "capn", counts["capn"], "VSS", heads, "VSS", reasons.get("capn")),
+        *units(prefix, "capp", counts["capp"], "VDD", tails, "VDD", reasons.get("capp")),
     ]
 
 
@@ -75,10 +81,17 @@ def netlist():
         f"XCc in XO {MIM} w=44.6 l=44.6 $ 4 pF, top plate on the quiet node, kT/C noise 32 uV at half the power of 2 pF for 0.4 pF more on XO",
         f"XRb rep in VSS {POLY} w=0.35 l=250 $ 250 kohm, 1 us with the coupling cap, so that the input settles inside 20 us of the enable",
         "",
-        "* bias",
-        mos("XMbias", "IBSQ", "IBSQ", "VSS", NFET, 0.5, 4, reason="a quarter of a tail unit's w/l at one bias unit, the tail gate voltage"),
-        mos("XMpref", "pb", "IBSQ", "VSS", NFET, 0.5, 4, reason="1:1 into the pmos diode"),
-        mos("XMpdio", "pb", "pb", "VDD", PFET, 1, 4, reason="a quarter of a head unit's w/l, at l = 4 since a narrow pmos shifts its threshold"),
+        "* dc feedback around the first stage",
+        "* with saturated heads and tails its output would see megohms and integrate their noise, and",
+        "* this holds it near the trip point below the coupling corner. it moves the input by under 1%",
+        "* of the swing's slope at 16 MHz",
+        f"XRf out1 in VSS {POLY} w=0.35 l=500 $ 500 kohm",
+        "",
+        "* bias, each unit at half of IBSQ",
+        *units("bias", "tail", 2, "IBSQ", "IBSQ", "VSS", "the tail gate voltage"),
+        "* the head mirror takes the filtered tail gate, so that noise of IBSQ moves heads and tails together",
+        *units("pref", "tail", 1, "pb", "nbf", "VSS", "into the pmos diode"),
+        *units("pdio", "head", 1, "pb", "pb", "VDD", "the head gate voltage"),
         "",
         "* head and tail gates filtered at 1.6 MHz, so that the mirror noise stays off the stage",
         f"XRpf pb pbf VSS {POLY} w=0.35 l=100 $ 100 kohm",
@@ -87,17 +100,18 @@ def netlist():
         f"XCnf nbf VSS {MIM} w=22 l=22",
         "",
         "* first stage",
+        "* its six heads set the current, and with no swing it draws the same as running. the tails are",
+        "* stronger, so the headroom that the corner leaves falls on the heads and out1 reaches VSS, which",
+        "* turns the second stage's nmos fully off",
         *limited_inverter("1", STAGE, "out1", "in", REASONS),
         "",
-        "* replica with its input on its output, two fifths of the first stage",
-        "* its flicker noise reaches the input below the coupling corner and sees the stage's whole dc",
-        "* gain, so it is twice the fifth that matching needs. that takes 6% off the jitter at ss_cold",
-        "* for about 1.2 uA more there and 5 uA more at ff_cold and 1.8 V",
+        "* replica with its input on its output, half of the first stage",
         *limited_inverter("r", REPLICA, "rep", "rep", {}),
         "",
-        "* second stage, the head and pair of a fifth, without tails",
-        "* it trips below the level about which out1 swings, so with no swing out2 rests low and the",
-        "* buffer stays off its own trip point",
+        "* second stage, without tails",
+        "* with no swing out1 sits at the first stage's trip point, where the pair's nmos is on, so out2",
+        "* rests low on its three head units and the buffer draws nothing. three units and 3.2 pF on the",
+        "* head node keep out2's rise sharp at ff_hot, where out1's high level is the head node's",
         *limited_inverter("2", SECOND, "out2", "out1", {}),
         "",
         "* output buffer",
@@ -122,8 +136,8 @@ def netlist():
         "Cwire_xo XO VSS 800f $ bottom plate of the coupling cap, 20% of it",
     ]
     for node, value in (("in", "10f"), ("rep", "3f"), ("IBSQ", "10f"), ("pb", "5f"), ("pbf", "10f"),
-                        ("nbf", "10f"), ("hs1", "5f"), ("ts1", "5f"), ("out1", "5f"), ("hsr", "2f"),
-                        ("tsr", "2f"), ("hs2", "2f"), ("out2", "3f"), ("CLKSQ", "5f"), ("bgb", "3f")):
+                        ("nbf", "10f"), ("hs1", "10f"), ("ts1", "10f"), ("out1", "5f"), ("hsr", "2f"),
+                        ("tsr", "2f"), ("hs2", "3f"), ("out2", "3f"), ("CLKSQ", "5f"), ("bgb", "3f")):
         lines.append(f"Cwire_{node.lower()} {node} VSS {value}")
     lines.append(".ends squarer")
     return "\n".join(lines) + "\n"
