@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it, working cases through it by hand. A second reading of the plan and the specification added the cases R2-1 to R2-3, a review of the first whole circuit the cases R3-1 to R3-8, and a review of the signed-off circuit the cases R4-1 to R4-7. Each finding below that held is closed by a fix in the circuit, the logic or a bench, and by the run that shows it. Findings still open stand in the pending list of the sign-off configuration.
+The plan was reviewed before design by reviewers who had no part in it, working cases through it by hand. A second reading of the plan and the specification added the cases R2-1 to R2-3, a review of the first whole circuit the cases R3-1 to R3-8, a review of the signed-off circuit the cases R4-1 to R4-7, and a review of the repaired circuit the cases R6-1 to R6-7. Each finding below that held is closed by a fix in the circuit, the logic or a bench, and by the run that shows it. Findings still open stand in the pending list of the sign-off configuration.
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +85,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - R3-1
      - The AGOOD set level was a fixed 2.5 uA between the detector's rest current (up to 2.25 uA) and its regulated current (about 3 uA at ss_cold), so AGOOD rose at 94.4% of the swing at ss_cold and a crystal of twice the motional resistance could leave it low.
      - Serious
-     - Ib is raised to 20 fingers and the detector's rest current lowered to 7, so the regulated detector current stands further above the rest current. The set level was 13 mirror fingers against a copy of 11/8 of the detector (16 since R4-1), a fixed share of the Ib from which the regulated current is drawn, with 25% margin to the rest current. It does not follow the regulated current exactly, because every current of the regulator is a function of Ib and the detector current alone. Three attempts to follow it more closely are in the failure notes.
+     - Ib is raised to 20 fingers and the detector's rest current lowered to 7, so the regulated detector current stands further above the rest current. The set level was 13 mirror fingers against a copy of 11/8 of the detector (15 since R4-1, compared at VR's level since R6-2), a fixed share of the Ib from which the regulated current is drawn, with 25% margin to the rest current. It does not follow the regulated current exactly, because every current of the regulator is a function of Ib and the detector current alone. Three attempts to follow it more closely are in the failure notes.
      - ``startup`` on the extracted core at the five corners (AGOOD at 79.4% at ff_hot to 91.1% at ss_cold) and at ss_cold over 8 mismatch samples (89.8 to 92.5%), run outside CI and listed in the start-up and crystal range notes (Start-up and crystal range of the drawn core). The project rows ``agood_lossy`` (twice Rm, every corner) and ``no_crystal_agood`` with ``no_crystal_clk`` (every corner and 16 samples).
    * - R3-2
      - The swing followed the crystal's loss, and fell below 200 mV at ss_cold with twice the motional resistance.
@@ -157,3 +157,38 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - Moderate
      - The bench ``gate_loop`` breaks the loop at the follower's gate with a large inductor and a large capacitor, which keep the DC point, and loads the open side with a copy of the follower's gate. A series voltage injection at the same point, run once outside the bench at ss_cold, gave 72.2 degrees against the bench's 71.2. ``no_crystal`` prints ``idd_ua`` and ``idd_squarer_ua``.
      - The project row ``gate_loop_pm`` (at least 45 degrees) at every corner, 71.1 (ss_cold) to 75.1 degrees with a unity-gain frequency of 0.26 to 0.38 MHz in the whole sign-off run, and the datasheet's table of currents with no crystal at every corner (240 to 587 uA).
+   * - R6-1
+     - The gate-bias loop was stable only through the crystal's C0. Broken at the follower's gate it had 71.1 degrees with C0 = 2 pF but 22.0 to 28.8 degrees with C0 = 0, so a missing, cracked or small crystal left it near a limit cycle.
+     - Serious
+     - A MIM capacitor of 1 pF across XI and XO inside the core gives the loop a pole split of its own, as C0 did. A larger Cf made the margin worse, because Rf and Cf add a third pole to the two at Rbias C1 (about 60 kHz) and at XO (about 0.7 MHz) rather than a dominant one. The capacitor costs about 20% of the start-up negative resistance and raises the core's regulated current, and it pulls the crystal about 19 ppm lower. The model bench reads the core's own capacitance between the pins with the bias off and adds it to the crystal's C0 in the fit and the model.
+     - The project rows ``gate_loop_pm_c0_0`` and ``gate_loop_pm_c0_2p`` (at least 45 degrees, C0 = 0 and 2 pF) and ``no_crystal_open_agood`` with ``no_crystal_open_clk`` (pins open, C0 = 0) at every corner. Outside CI the margin was swept from C0 = 0 to 5 pF at tt on the extracted core (58.3 to 85.8 degrees).
+   * - R6-2
+     - AGOOD's static set level spread over 11 points of the final swing (67.1 to 78.2%), and with a 120 ohm crystal at ss_cold the swing settled within the comparator's mismatch of it, so AGOOD stayed low in 2 of 16 samples.
+     - Serious
+     - The copy of the detector and the threshold mirror still meet at node C, but AGOOD is decided where C crosses VR, by a small NMOS pair against VR with a mirror load and a PMOS gain stage, both biased from IREF, ahead of the Schmitt trigger. Both current pairs then see the replica's drain level at the decision, and the static set level lies within about 2 to 4 points over the corners. The model bench holds C at VR through a follower that draws nothing from VR.
+     - The project rows ``agood_static`` (70 to 95%) at every corner and ``agood_lossy_mismatch`` (120 ohm at ss_cold over 16 samples). The second is not met. It stands in the pending list with its figures and attempts, because the 1 pF capacitor of R6-1 lowers the lossy crystal's swing at ss_cold to within the set level's mismatch.
+   * - R6-3
+     - The squarer's current was set by its triode heads and tails rather than by IBSQ, 8.6 to 68.1 uA running over the corners, and more with no swing than running (53.3 against 29.0 uA at tt).
+     - Serious
+     - The first stage's six head units are saturated mirrors of IBSQ and set its current at three times IBSQ with or without swing. Its ten tail units are stronger and sit in triode near VSS. About 10 pF of MOS capacitance on each source node keeps the sources low-impedance at 16 MHz, and 500 kohm from the stage's output to its input holds the output near the trip point below the coupling corner, which without it integrated the sources' noise (13 ps at tt). The head mirror's gate is the filtered tail gate, so that the noise of IBSQ moves heads and tails together. The second stage has three saturated head units and no tails.
+     - The project rows ``squarer_current`` (steady, 7 to 14 uA) and ``squarer_noswing`` (the no-swing current at most 1.25 times the lesser running current, ``squarer_swing``) at every corner, and ``jitter``, ``duty_200``, ``duty_500`` and ``squarer_start``.
+   * - R6-4
+     - The power-ramp bench could not see a BGOOD that rises early, because the qualifier's co-simulation starts its flops cleared, and no row held ``bgood_iref_pct``.
+     - Moderate
+     - ``bias_start`` prints ``bgood_low_us``, how long BGOOD stays low with VDD above 1 V on its 1 us and 1 ms ramps. It read 0 on the 1 ms ramp at tt, because the reference runs from about 0.9 V and BGOOD followed the supply. BGOOD now also waits for a supply level (the Vgs of a small NMOS plus the reference current's drop in 500 kohm), which it passes at 1.05 to 1.24 V on that ramp. The qualifier's self-checking bench holds a second qualifier that wakes with READY, the count and the gate set and a clock running while BGOOD is low, and checks that BGOOD low clears them before any CLK edge and that READY then comes on exactly the 1028th edge.
+     - The project rows ``bgood_iref`` (at least 50%) and ``bgood_low`` (at least 1 us) at every corner, and ``logic_bench``.
+   * - R6-5
+     - Records described earlier circuits: the bias benches' copy of the regulator's load on IREF had 12 threshold fingers against 15, the crossings were made on 09d5189 and left five benches out, and four rows of this table described fixes since replaced.
+     - Moderate
+     - ``tools/gen_regulator_input.py`` types the load out of the core's own netlists, and a test checks that the committed file is its output. ``make crossings`` runs every bench of the circuit, the model bench's static AGOOD level among them, at the three crossings. DR-1, DR-4, R2-2 and R3-1 describe the circuit as it stands, and the README's results name one run.
+     - ``tests/test_generated.py``, and the crossings record, which names its run.
+   * - R6-6
+     - CI took 59.5 minutes on 8 cores, which leaves no room for the blocks still to be drawn.
+     - Moderate
+     - The start-up and power-ramp runs end 4 us after READY instead of at a fixed 120 and 140 us, and the supply bench runs 12 us at a 0.5 ns step, which its swing alone needs, and fails when the swing has not settled. ``make test`` prints the minutes of each bench at its end.
+     - The time of the CI run named in the README.
+   * - R6-7
+     - ``make sim CORNER=ss TEMP=-20 VDD=1.62`` stopped on a fresh clone, because make exported TEMP to iverilog, which took it as its folder for temporary files.
+     - Serious
+     - The Makefile keeps TEMP out of the recipes' environment.
+     - ``tests/test_make_sim.py`` runs that line, with ``BENCHES=negres``, on a fresh copy of the project in every CI run.

@@ -15,6 +15,12 @@ Follower source capacitor too large
 Bias diode narrower than the source fingers
    A 2 um PMOS diode against 5 um source fingers shifted the threshold, so the core got 180 uA instead of 250 uA and the source went into triode at ss_cold. The diode is now one 5 um finger of the source's 100.
 
+A larger follower filter for the gate-bias loop
+   With no crystal the gate-bias loop had about 20 degrees of margin. A larger Cf made it worse (-3.5 degrees with 2 pF, -19.3 with about 10 pF, at tt), because Rf and Cf add a third pole to the two at Rbias C1 and at XO instead of dominating them, and a pole low enough to dominate would stop the gate bias following DC(XI) during growth. A 1 pF MIM capacitor across XI and XO splits the two poles as the crystal's C0 did.
+
+Model blind to the capacitance between the pins
+   With the 1 pF capacitor in the core, the model's start-up negative resistance read 18.6% above the transistors' at ff_hot, because the fit had taken the capacitor into the pin loads to ground. The model bench now reads the capacitance between the pins with the bias off (0.95 to 1.18 pF) and adds it to C0. Read with the bias on, the regulator's and the transconductor's paths from XI to XO added to it (0.35 pF at ff_hot).
+
 Amplitude regulator
 -------------------
 
@@ -59,6 +65,12 @@ A cascoded threshold to follow the corners
 
 No threshold for both ends of the window
    With 16 threshold fingers and the squarer of the larger coupling capacitor, the set level at ss_cold was 231.6 mV against the 239.1 mV swing of a 120 ohm crystal, and AGOOD stayed low for the whole of ``steady`` (25 us), although the static level lay 3% below the swing. With 15 fingers AGOOD rises with 120 ohm at ss_cold (78.2% set level), but the set level at ff_hot falls to 67.1%, under the 70% row. The threshold stays at 15 fingers, because an AGOOD that never rises with a lossy crystal stops the clock, while one that rises at 67% of a 425 mV swing still gives READY at 89% of it.
+
+AGOOD compared at mid-supply
+   The copy of the detector and the threshold mirror saw the comparator node near mid-supply while the replica and the rest mirror saw VR, which moved their current ratio by about 6% either way over the corners and spread the static set level over 11 points. AGOOD is now decided where the comparator node crosses VR. The pair's output cannot fall below its tail node, about two thresholds under VDD, so a PMOS stage with a mirrored sink brings it to full swing ahead of the Schmitt trigger.
+
+Lossy crystal over mismatch with the pin capacitor
+   With the comparator at VR's level, AGOOD rose with a 120 ohm crystal at ss_cold in all 16 samples on the schematic and in 14 on the extracted core. With the 1 pF capacitor across the pins as well, the lossy crystal's swing there fell by about 14 mV and AGOOD rose in only 8 of 16 samples of the extracted core, in some of them after 12 to 22 us and in others not at all. A larger Ib with a threshold scaled with it, which makes the swing follow the crystal's loss less, was tried on the schematic. The row stands in the pending list.
 
 Drain margin lost at the larger swing
    Centring the swing higher took the transconductor's drain 45 mV into triode at ff_hot in steady state. The follower is now a regular-threshold nfet_01v8 instead of the LVT device, which holds XO about 0.55 V above XI and restores 124 mV of margin at ff_hot.
@@ -113,6 +125,30 @@ Replica of long devices
 
 Narrow PMOS bias diode
    A 0.5 um wide PMOS diode for the head gates moved their voltage by 43 to 60 mV through its narrow-width threshold shift. The diode is 1 um wide at L = 4 um, within 5 mV.
+
+Saturated sources and nothing else
+   A first stage with saturated heads and tails and 10 pF on each source node had the right duty cycle, current and edges, but its output saw hundreds of megohms at low frequency and integrated the sources' noise, 13.3 ps of jitter at tt. 500 kohm from the output to the input holds it near the trip point below the coupling corner.
+
+Floating common mode of the stack
+   With both ends saturated, the common mode of the stack floated, and the head mirror's flicker noise integrated on the source capacitors (0.33 mV at the input at tt, 1.3 mV at ss_cold). The tails are now stronger than the heads, so that their triode resistance holds the common mode, and the head mirror takes the filtered tail gate.
+
+Resistors across the sources
+   Resistors of 100 to 200 kohm across heads and tails split the spare headroom evenly, which put the tail node near 0.5 V at ff_hot. The first stage's low level then turned on the second stage's NMOS, for 44 to 77 uA and 58% duty.
+
+Low-threshold input pair
+   An LVT input pair for headroom at ss_cold moved the trip point to 1.5 to 1.7 V at ff_hot, where the buffer never switched.
+
+Long head mirrors against flicker noise
+   Head mirrors of another geometry than the L = 4 um units gave 23% more current than nominal at ff_hot. The mirrors are now made of the units themselves.
+
+One head unit in the second stage
+   With one unit, out2's slow edges made the buffer crowbar, 18.2 uA at 300 mV and ff_hot against 15.5 uA at 500 mV. The stage has three units and 3.2 pF on its head node.
+
+Replica limited by its tails
+   A stage limited by its tails with strong triode heads had 39 to 41% duty at ss_cold, because the replica's trip point differed from the stage's under swing.
+
+Heads in triode at ss_cold
+   With 4 um heads the first stage ran out of headroom at ss_cold, so its current fell under what IBSQ sets (7.1 uA running against 15.1 uA at ff_hot, more than the 2:1 band). The head units are 8 um wide, which lowers their saturation voltage at the same current.
 
 Drawn core
 ----------

@@ -26,11 +26,11 @@ C1 and C2 are 16 pF each of `cap_mim_m3_1`, outside `xo_core`, which is the cell
 
 | Block | File | Function |
 |---|---|---|
-| pierce_core | spice/pierce_core.spice | NMOS transconductor (W 100 um, L 0.5 um) with a PMOS source of 100 fingers, and a gate bias resistor fed from a low-current regular-threshold follower of XO, so that the drain stays saturated at the conduction peak |
-| vittoz_regulator | spice/vittoz_regulator.spice | Mirrors IREF into the start-up bias (20 fingers, less a detector rest current of 7), detects the XI amplitude with a PMOS through an attenuator of unit MIMs (4 to XI, 6 to VDD), steals bias from the core source as the amplitude grows, and raises AGOOD when a copy of 11/8 of the detector passes 15 mirror fingers (16 with the hysteresis sink), through a Schmitt trigger whose feedback moves only its falling trip |
+| pierce_core | spice/pierce_core.spice | NMOS transconductor (W 100 um, L 0.5 um) with a PMOS source of 100 fingers, a gate bias resistor fed from a low-current regular-threshold follower of XO, so that the drain stays saturated at the conduction peak, and 1 pF of MIM across XI and XO, which keeps the gate-bias loop stable with no crystal |
+| vittoz_regulator | spice/vittoz_regulator.spice | Mirrors IREF into the start-up bias (20 fingers, less a detector rest current of 7), detects the XI amplitude with a PMOS through an attenuator of unit MIMs (4 to XI, 6 to VDD), steals bias from the core source as the amplitude grows, and raises AGOOD when a copy of 11/8 of the detector passes 15 mirror fingers (16 with the hysteresis sink). The decision is made where their common node crosses VR, by a small NMOS pair against VR and a PMOS gain stage, ahead of a Schmitt trigger whose feedback moves only its falling trip |
 | xo_core | spice/xo_core.spice, layout/xo_core.tcl | pierce_core and vittoz_regulator, drawn in Magic |
-| beta_multiplier | spice/beta_multiplier.spice | Constant-gm reference (K = 4, L = 2 um, res_high_po) at 1.25 uA with a static start-up branch, EN, IREF of about 5 uA and IBSQ of about 1.25 uA from four mirror units and one, and BGOOD through a Schmitt trigger |
-| squarer | spice/squarer.spice, tools/gen_squarer.py | 4 pF coupling from XO, a first inverter limited by triode sources whose gates are mirrored from IBSQ, its input biased through 250 kohm from a replica of two fifths of itself, a second inverter without tails, and a buffer into 100 fF. BGOOD low drives every node, so CLKSQ rests low |
+| beta_multiplier | spice/beta_multiplier.spice | Constant-gm reference (K = 4, L = 2 um, res_high_po) at 1.25 uA with a static start-up branch, EN, IREF of about 5 uA and IBSQ of about 1.25 uA from four mirror units and one, and BGOOD through a Schmitt trigger, high only with EN high, the reference current established and the supply above about 1.05 to 1.24 V |
+| squarer | spice/squarer.spice, tools/gen_squarer.py | 4 pF coupling from XO, a first inverter whose six saturated head units set its current at three times IBSQ, with stronger tails in triode, about 10 pF of MOS capacitance on each source node and 500 kohm from its output to its input, its input biased through 250 kohm from a replica of half of itself, a second inverter of three head units without tails, and a buffer into 100 fF. BGOOD low drives every node, so CLKSQ rests low |
 | xo16m | spice/xo16m.spice | The top: xo_core, C1, C2, beta_multiplier and squarer |
 | clkready | rtl/clkready.sv | Reset synchroniser on BGOOD, AGOOD synchroniser, 1024-cycle count restarted by any drop of AGOOD, latch clock gate cleared by BGOOD, sticky READY |
 | xo16m_model | model/xo16m_model.sv | Real-number model of the start-up envelope, the amplitude, the supply current and the clock, with clkready inside, for Icarus |
@@ -119,7 +119,7 @@ The start-up plot below is the `startup` run at tt of the run above, drawn by `t
 
 ![Drawn core](doc/layout.png)
 
-`layout/xo_core.tcl` draws `xo_core` with Magic's SKY130 device generators, each device in a cell of its own, and wires them by coordinates. It is 142.5 by 88.3 um. The Pierce part is on the left: the transconductor in a substrate ring, and the PMOS source as three rows of two-finger cells in an n-well ring, with the regulator's bias diode as one finger at the centre of the array and dummies at the row ends. The regulator is on the right. Its detector, replica and AGOOD copy share one common-centroid PMOS array with dummies in an n-well ring, its IREF mirrors (reference, Ib, rest current, set level and hysteresis) share one common-centroid NMOS array in a substrate ring, and the attenuator's Cc and Ca are 10 um unit MIMs of one array with dummy columns at its ends. The finger patterns are lists in the script. XI and XO leave the core at its bottom edge, with a VSS track between them. The picture is drawn from the built GDS by `tools/plot_layout.py`.
+`layout/xo_core.tcl` draws `xo_core` with Magic's SKY130 device generators, each device in a cell of its own, and wires them by coordinates. It is 142.5 by 88.3 um. The Pierce part is on the left: the transconductor in a substrate ring, and the PMOS source as three rows of two-finger cells in an n-well ring, with the regulator's bias diode as one finger at the centre of the array and dummies at the row ends. The 1 pF capacitor across XI and XO sits above the source array, with its bottom plate on the XO trunk along the left edge. The regulator is on the right. Its detector, replica and AGOOD copy share one common-centroid PMOS array with dummies in an n-well ring, its IREF mirrors (reference, Ib, rest current, set level and hysteresis) share one common-centroid NMOS array in a substrate ring, and the attenuator's Cc and Ca are 10 um unit MIMs of one array with dummy columns at its ends. The AGOOD comparator's pair, its mirror load and its gain stage stand in columns to the right of the trigger. The finger patterns are lists in the script. XI and XO leave the core at its bottom edge, with a VSS track between them. The picture is drawn from the built GDS by `tools/plot_layout.py`.
 
 `signoff/xo_core.toml` judges the drawn core alone: DRC in KLayout and Magic, LVS against `spice/xo_core.spice`, capacitance extraction, and one row, the negative resistance at 16 MHz of the extracted core with C1, C2 and the beta-multiplier's schematic, at least 300 ohm at the five corners. The rows of `signoff/xo16m.toml` simulate the drawn core. `make pex` extracts it with Magic (capacitance only) and writes Magic's netlist again with each group of parallel fingers (one size, one gate, one pair of nets) as one multi-finger device, the form of the schematic, leaving out the dummies whose terminals are all on one net (`tools/merge_fingers.py`). Signoff matches that netlist against the schematic before it simulates it. Finger by finger, a whole-circuit transient ran about five times slower and the whole run would not fit CI's time, and the merged netlist gives the same swing and current to 0.01% (steady at tt). The bias and the squarer are simulated from their schematics, with their wire-load estimates. The planted layout fault `pd_drain_on_xo` moves the bias diode's drain via onto the source array's drain bus, which LVS must refuse.
 
@@ -129,7 +129,7 @@ The start-up plot below is the `startup` run at tt of the run above, drawn by `t
 
 The parameters come from the command bench `model` at the corner that it is given (`model/fit_model.py`). It drives the crystal's place with a slowly ramped 16 MHz current in xo16m, at three values of IREF, and reads each cycle's fundamental current and bias of the core, the regulator's bias, the pin loads, the comparator current behind AGOOD with the trigger held in each state, and the squarer's first full-swing cycle. It also runs the start-up negative resistance, the bias delay after EN and, for the comparison only, the transistors' steady state. It prints `ready_ms`, from a 1 uV swing with the real crystal, and `swing_err_pct`, the model's equilibrium swing against the transistors' steady swing at that corner. The planted fault `fault_model` types the XO wire-load estimate as 150 pF instead of 150 fF, which the model's READY must miss.
 
-AGOOD's level is judged in the model bench's quasi-static runs, with the comparator node held at mid-supply and the trigger forced to each state, where the detector's and the comparator's filters do not lag. It is printed as `agood_set_pct`, the set level in percent of the transistors' steady swing at that corner. The scaled-crystal `startup` reads higher (`agood_at_pct`), because there the envelope grows in about 1 us. The model bench also prints `ready_swing_pct`, the swing at READY with the real crystal in percent of the final swing, and `rneg_err_pct`, the model's start-up negative resistance against the transistors'.
+AGOOD's level is judged in the model bench's quasi-static runs, with the comparator node held at VR's level, where the comparator decides, and the trigger forced to each state, where the detector's and the comparator's filters do not lag. It is printed as `agood_set_pct`, the set level in percent of the transistors' steady swing at that corner. The scaled-crystal `startup` reads higher (`agood_at_pct`), because there the envelope grows in about 1 us. The model bench also prints `ready_swing_pct`, the swing at READY with the real crystal in percent of the final swing, and `rneg_err_pct`, the model's start-up negative resistance against the transistors'.
 
 ## Qualifier
 
@@ -159,17 +159,17 @@ Other targets: `make sim CORNER=ss TEMP=-20 VDD=1.62` runs the block benches at 
 |---|---|---|
 | negres | xo16m, motional arm removed, C0 kept, AC current between XI and XO | rneg_ohm, the operating point |
 | steady | xo16m with the scaled crystal (Rm 60 ohm, or 120 ohm for the lossy rows), started below the AGOOD release level | swing_mv, idd_ua, the current of the transconductor (idd_core_ua), of the rest of the core cell (idd_regulator_ua), of the bias and of the squarer, duty_pct, rise_ns, fall_ns, ripple_pct, xo_margin_mv at the end and xo_margin_growth_mv over the run, agood_ok |
-| no_crystal | xo16m and clkready, motional arm removed, C0 kept, EN rising, 30 us | agood_peak_pct and clk_peak_pct, the largest excursion in percent of the supply, printed only with BGOOD high at the end, and idd_ua and idd_squarer_ua, the supply current and the squarer's share from 25 to 30 us |
+| no_crystal | xo16m and clkready, motional arm removed, C0 kept (or 0, pins open, for the open-pin rows), EN rising, 30 us | agood_peak_pct and clk_peak_pct, the largest excursion in percent of the supply, printed only with BGOOD high at the end, and idd_ua and idd_squarer_ua, the supply current and the squarer's share from 25 to 30 us |
 | off | four copies of xo16m with the scaled crystal, started near their steady swing, EN falling at 0, 1/4, 1/2 and 3/4 of a CLKSQ period after 6 us | clksq_max_pct and agood_max_pct, the peaks from 2 to 20 us after the fall in percent of the supply, and idd_off_ua 20 us after it, each the worst of the four phases |
-| gate_loop | command bench: xo16m with no crystal at start-up bias, the gate-bias loop broken at the follower's gate by a large inductor and capacitor, AC loop gain | pm_deg, ugf_mhz, dc_gain_db |
+| gate_loop | command bench: xo16m with no crystal at start-up bias, the gate-bias loop broken at the follower's gate by a large inductor and capacitor, AC loop gain, with C0 = 0 and with C0 = 2 pF | pm_c0_0_deg, pm_c0_2p_deg, their unity-gain frequencies and DC gains, and pm_deg, the lesser margin |
 | negres_core | extracted xo_core with C1, C2, C0 and the beta-multiplier's schematic (signoff/xo_core.toml) | rneg_ohm |
 | jitter | xo16m with the scaled crystal for 15 us, then the squarer and beta_multiplier fed at the real crystal's frequency and at the lower of 300 mV and the regulated swing, through the XO node's impedance | fxo_mhz, swing_mv, jitter_ps (an estimate from .noise with the bias's noise in it) |
-| bias_start | beta_multiplier with the regulator's mirror on IREF and the squarer on IBSQ, supply ramps of 1 us and 1 ms | start_us, iref_ua, ibsq_ua |
+| bias_start | beta_multiplier with the core's devices on IREF and the squarer on IBSQ, supply ramps of 1 us and 1 ms | start_us, iref_ua, ibsq_ua, bgood_iref_pct (IREF in percent of its final value when BGOOD first passes half the supply) and bgood_low_us (how long BGOOD stays low with VDD above 1 V), each the worse of the two ramps |
 | squarer_start | squarer and beta_multiplier from power-up | settle_us, duty_pct, rise_ns, fall_ns |
-| squarer_swing | squarer and beta_multiplier fed a sine of 200 and of 500 mV peak at XO | duty_200_pct, duty_500_pct, their edges and currents |
-| startup | xo16m and clkready (Icarus through d_cosim), scaled crystal at 1 uV, EN rising | ready_us, agood_edges, agood_at_pct (printed only, high on the scaled crystal), overshoot_pct, xo_margin_mv, xo_margin_growth_mv |
-| power_ramp | as startup, with EN tied to VDD and a 20 us supply ramp | ready_us, clk_edges_before_ready |
-| supply | steady at 1.62, 1.8 and 1.98 V | deviation_pct |
+| squarer_swing | squarer and beta_multiplier fed a sine of 200 and of 500 mV peak at XO, and a copy fed none | duty_200_pct, duty_500_pct, their edges and currents, idd_noswing_ua and noswing_ratio (the no-swing current over the lesser running current) |
+| startup | xo16m and clkready (Icarus through d_cosim), scaled crystal at 1 uV, EN rising, run until 4 us after READY (120 us at most) | ready_us, agood_edges, agood_at_pct (printed only, high on the scaled crystal), overshoot_pct, xo_margin_mv, xo_margin_growth_mv |
+| power_ramp | as startup, with EN tied to VDD and a 20 us supply ramp (140 us at most) | ready_us, clk_edges_before_ready |
+| supply | as steady, 12 us at 1.62, 1.8 and 1.98 V, each swing settled to 1% | deviation_pct |
 | model | command bench: quasi-static runs of xo16m, the fit, the model with the real crystal in Icarus, and steady for the comparison | ready_ms, swing_err_pct, agood_set_pct, ready_swing_pct, rneg_err_pct, and the fitted parameters |
 | logic | command bench: tb/clkready_reset.sv and tb/clkready_tb.sv in Icarus | unknown_outputs, failures |
 | flow | command bench: the kit's OpenROAD flow on clkready for sky130hd, slow and fast corners, 5% derate | setup and hold slack at both corners, route_violations |
