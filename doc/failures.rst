@@ -70,7 +70,7 @@ AGOOD compared at mid-supply
    The copy of the detector and the threshold mirror saw the comparator node near mid-supply while the replica and the rest mirror saw VR, which moved their current ratio by about 6% either way over the corners and spread the static set level over 11 points. AGOOD is now decided where the comparator node crosses VR. The pair's output cannot fall below its tail node, about two thresholds under VDD, so a PMOS stage with a mirrored sink brings it to full swing ahead of the Schmitt trigger.
 
 Lossy crystal over mismatch with the pin capacitor
-   With the comparator at VR's level, AGOOD rose with a 120 ohm crystal at ss_cold in all 16 samples on the schematic and in 14 on the extracted core. With the 1 pF capacitor across the pins as well, the lossy crystal's swing there fell by about 14 mV and AGOOD rose in only 8 of 16 samples of the extracted core, in some of them after 12 to 22 us and in others not at all. A larger Ib with a threshold scaled with it, which makes the swing follow the crystal's loss less, was tried on the schematic. The row stands in the pending list.
+   With the comparator at VR's level, AGOOD rose with a 120 ohm crystal at ss_cold in all 16 samples on the schematic and in 14 on the extracted core. With the 1 pF capacitor across the pins as well, the lossy crystal's swing there fell by about 14 mV and AGOOD rose in only 8 of 16 samples of the extracted core, in some of them after 12 to 22 us and in others not at all. A larger Ib with a threshold scaled with it, which makes the swing follow the crystal's loss less, held AGOOD in only 11 of 16 samples on the schematic, because the scaled threshold raised the set level to 80% of the swing at ss_cold. The row stands in the pending list.
 
 Drain margin lost at the larger swing
    Centring the swing higher took the transconductor's drain 45 mV into triode at ff_hot in steady state. The follower is now a regular-threshold nfet_01v8 instead of the LVT device, which holds XO about 0.55 V above XI and restores 124 mV of margin at ff_hot.
