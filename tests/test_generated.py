@@ -9,20 +9,13 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 import gen_regulator_input  # noqa: E402
 
 
-def test_squarer_netlist_is_the_generators(tmp_path):
-    written = tmp_path / "squarer.spice"
-    subprocess.run([sys.executable, os.path.join(ROOT, "tools", "gen_squarer.py"), str(written)],
-                   cwd=ROOT, check=True)
-    with open(os.path.join(ROOT, "spice", "squarer.spice")) as committed:
-        assert written.read_text() == committed.read()
-
-
-def test_regulator_input_is_the_generators(tmp_path):
-    written = tmp_path / "regulator_input.spice"
-    subprocess.run([sys.executable, os.path.join(ROOT, "tools", "gen_regulator_input.py"), str(written)],
-                   cwd=ROOT, check=True)
-    with open(os.path.join(ROOT, "benches", "regulator_input.spice")) as committed:
-        assert written.read_text() == committed.read()
+@pytest.mark.parametrize("script, committed", [("gen_squarer.py", "spice/squarer.spice"),
+                                               ("gen_regulator_input.py", "benches/regulator_input.spice")])
+def test_committed_netlist_is_the_generators(tmp_path, script, committed):
+    written = tmp_path / os.path.basename(committed)
+    subprocess.run([sys.executable, os.path.join(ROOT, "tools", script), str(written)], cwd=ROOT, check=True)
+    with open(os.path.join(ROOT, committed)) as handle:
+        assert written.read_text() == handle.read()
 
 
 def copy_netlists(folder, change=None):
