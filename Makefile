@@ -67,7 +67,8 @@ test: rtl pex $(PYTHON)
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "== minutes of each bench, faults included"; \
-	python3 tools/bench_minutes.py build/signoff/*/ || status=1; \
+	python3 tools/bench_minutes.py $$(for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) ;; *) echo build/signoff/$$(basename $$config .toml);; esac; done) || status=1; \
 	exit $$status
 
 layout:

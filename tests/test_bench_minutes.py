@@ -34,6 +34,18 @@ def test_minutes_of_each_bench(tmp_path):
     assert lines[-1].split() == ["all", "4", "9.1"]
 
 
+def test_links_keep_their_own_time(tmp_path):
+    # a run folder links the qualifier's build, which is older than the run
+    run_folder(tmp_path / "xo16m", "startup", "tt", 5000.0, 120.0)
+    target = tmp_path / "clkready.vvp"
+    target.write_text("x\n")
+    os.utime(target, (100.0, 100.0))
+    link = tmp_path / "xo16m" / "spec" / "startup" / "tt" / "cosim"
+    link.symlink_to(target)
+    os.utime(link, (5000.0, 5000.0), follow_symlinks=False)
+    assert bench_minutes.bench_minutes([str(tmp_path / "xo16m")])["startup"] == (pytest.approx(2.0), 1)
+
+
 def test_missing_or_empty_runs_fail(tmp_path):
     with pytest.raises(bench_minutes.MinutesError):
         bench_minutes.bench_minutes([str(tmp_path / "none")])

@@ -33,7 +33,7 @@ def run_folders(top):
 def run_seconds(folder):
     times = []
     for inner, _, files in os.walk(folder):
-        times += [os.stat(os.path.join(inner, name)).st_mtime for name in files]
+        times += [os.lstat(os.path.join(inner, name)).st_mtime for name in files]
     if not times:
         raise MinutesError(f"{folder} holds no file")
     return max(times) - min(times)
