@@ -408,11 +408,16 @@ def write(run, supply_values, temperature_values, scaled, target, curves):
     lines += ["Crystal", "-------", "",
               f"The design is characterised with a crystal of Rm {RM:g} ohm, Cm {CM * 1e15:g} fF, "
               f"Lm {LM * 1e3:g} mH and C0 {C0 * 1e12:g} pF, loaded by C1 and C2 of {C1 * 1e12:g} pF "
-              f"({load * 1e12:g} pF in series). In a sweep of the extracted core outside CI (Start-up and crystal "
-              f"range of the drawn core) the swing held 200 mV up to a motional resistance of {RM_SWING:g} ohm "
-              f"at ss_cold, and AGOOD rose and held up to {RM_HELD:g} ohm, the last point before 160 ohm, where "
-              f"it stayed low. The supported crystal has a motional resistance of at most {RM_HELD:g} ohm, and "
-              "the rows at 120 ohm are signed off at every corner.", "",
+              f"({load * 1e12:g} pF in series). The core adds about 1 pF of its own across XI and XO. In a sweep "
+              f"of an earlier extracted core outside CI, before that capacitor (Start-up and crystal range of the "
+              f"drawn core), the swing held 200 mV up to a motional resistance of {RM_SWING:g} ohm at ss_cold, and "
+              f"AGOOD rose and held up to {RM_HELD:g} ohm, the last point before 160 ohm, where it stayed low. "
+              f"The supported crystal has a motional resistance of at most {RM_HELD:g} ohm. The rows at 120 ohm "
+              "hold at every corner on the nominal circuit, but over 16 mismatch samples at ss_cold AGOOD rose in "
+              "only 8, so that row stands in the pending list.", "",
+              "The gate-bias loop was run at start-up bias with the crystal's C0 at 0 and 2 pF at every corner "
+              "(the margins above), and at 0 to 3 pF at tt, ss_cold and ff_hot and 5 pF at tt on the extracted "
+              "core outside CI, where the margin rose steadily with C0. C0 from 0 to 5 pF is covered.", "",
               f"At the largest swing of the run, {largest_swing * 1e3:.0f} mV, the motional current is about "
               f"{motional * 1e3:.2f} mA (the current of C1 with the share of C0), so the drive level is "
               f"{drive_uw:.0f} uW. The crystal's rated drive level must exceed it.", "",
