@@ -61,16 +61,16 @@ Cload clksq 0 100f
 set num_threads=1
 echo "note: jitter_ps is an estimate from .noise (no periodic noise analysis in ngspice, devices silent in transient)"
 
-* regulated swing and frequency of the scaled crystal
+* regulated swing and frequency of the scaled crystal, settled within 1% by 7 us
 save v(xi) v(xo) v(xsquarer.in) v(xsquarer.out1) i(vsense) i(vbiassense)
-tran 0.1n 15u 0 0.2n
-meas tran xi_mean avg v(xi) from=13u to=15u
-meas tran xi_max max v(xi) from=13u to=15u
-meas tran xi_min min v(xi) from=13u to=15u
-meas tran xi_max_before max v(xi) from=12u to=13u
-meas tran xi_min_before min v(xi) from=12u to=13u
-meas tran xi_first when v(xi)=$&xi_mean rise=1 td=13u
-meas tran xi_last when v(xi)=$&xi_mean rise=21 td=13u
+tran 0.1n 10u 0 0.5n
+meas tran xi_mean avg v(xi) from=8u to=10u
+meas tran xi_max max v(xi) from=8u to=10u
+meas tran xi_min min v(xi) from=8u to=10u
+meas tran xi_max_before max v(xi) from=7u to=8u
+meas tran xi_min_before min v(xi) from=7u to=8u
+meas tran xi_first when v(xi)=$&xi_mean rise=1 td=8u
+meas tran xi_last when v(xi)=$&xi_mean rise=21 td=8u
 let xi_swing = 0.5*(xi_max - xi_min)
 let xi_swing_before = 0.5*(xi_max_before - xi_min_before)
 let settled = abs(xi_swing - xi_swing_before) lt 0.01*xi_swing

@@ -7,7 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import wave  # noqa: E402
 
 SWING_WINDOW = 2e-6
-RIPPLE_WINDOW = 10e-6
+RIPPLE_WINDOW = 6e-6
 GROWTH_START = 0.2e-6
 
 

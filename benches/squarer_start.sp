@@ -32,8 +32,10 @@ Cload clksq 0 100f
 
 .control
 set num_threads=1
+option trtol=1
+* trtol at 1 puts the steps on the clock's edges
 * tstep is 1/64 of the period, so linearize puts 64 samples in each cycle
-tran 0.953325n 30u 0 50p
+tran 0.953325n 30u 0 0.25n
 
 let last = length(time) - 1
 let tend = time[last]

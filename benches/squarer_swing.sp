@@ -39,10 +39,12 @@ X0 clk0 xo0 en vsq0 vbias0 vdd 0 fed_squarer swing=0
 + v(clk0) i(vsquarer0)
 .control
 set num_threads=1
+option trtol=1
 
 * from the operating point, where the coupling caps hold the dc level; the
 * first 9 us let the input's mean settle after the rectification of the stage
-tran 0.1n 10u 0 50p
+* trtol at 1 puts the steps on the clock's edges, which a 0.2 ns cap alone would miss
+tran 0.1n 10u 0 0.2n
 
 let last = length(time) - 1
 let vsup = v(vdd)[last]

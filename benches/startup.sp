@@ -34,7 +34,8 @@ Abridge_out [clk_d ready_d] [clk ready] to_analog
 Cclk_out clk 0 100f
 Cready ready 0 10f
 
-.tran 0.5n 120u 0 0.5n
+* 60 steps a cycle, READY within 0.1 us of a run at 0.5 ns
+.tran 1n 120u 0 1n
 .csparam half_supply={0.5*vdd}
 .csparam end_window=120u
 .save v(xo) @m.xgm.msky130_fd_pr__nfet_01v8[vdsat] v(xi) v(en) v(agood) v(bgood) v(clksq) v(clk) v(ready) v(vdd)
