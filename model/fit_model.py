@@ -21,6 +21,9 @@ import wave  # noqa: E402
 
 FREQUENCY = 16e6
 STEP = 0.5e-9
+# the quasi-static runs step up to 1 ns and are resampled at STEP, which moved no fitted
+# parameter by more than 1% against steps of STEP
+MAX_STEP = 1e-9
 SAMPLES = 125
 SWING_PEAK = 0.6
 SLOW_SWING = 20e-3
@@ -221,7 +224,7 @@ Egate gate_copy 0 xi 0 1
 Edrain drain_copy 0 xo 0 1
 Xgm drain_copy gate_copy 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=100 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 
-.tran {STEP} {stop} 0 {STEP}
+.tran {STEP} {stop} 0 {MAX_STEP}
 .save {vectors} @m.xgm.msky130_fd_pr__nfet_01v8[id]
 
 .control
