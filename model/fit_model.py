@@ -21,8 +21,8 @@ import wave  # noqa: E402
 
 FREQUENCY = 16e6
 STEP = 0.5e-9
-# the quasi-static runs step up to 1 ns and are resampled at STEP, which moved no fitted
-# parameter by more than 1% against steps of STEP
+# the quasi-static runs step up to 1 ns and are resampled at STEP; against steps of STEP
+# this moved each percentage row at tt by under 0.2 points and ready_ms by 0.2%
 MAX_STEP = 1e-9
 SAMPLES = 125
 SWING_PEAK = 0.6
