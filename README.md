@@ -168,12 +168,12 @@ Other targets: `make sim CORNER=ss TEMP=-20 VDD=1.62` runs the block benches at 
 | Bench | Circuit | Figures |
 |---|---|---|
 | negres | xo16m, motional arm removed, C0 kept, AC current between XI and XO | rneg_ohm, the operating point |
-| steady | xo16m with the scaled crystal (Rm 60 ohm, or 120 ohm for the lossy rows), started below the AGOOD release level | swing_mv, idd_ua, the current of the transconductor (idd_core_ua), of the rest of the core cell (idd_regulator_ua), of the bias and of the squarer, duty_pct, rise_ns, fall_ns, ripple_pct, xo_margin_mv at the end and xo_margin_growth_mv over the run, agood_ok |
+| steady | xo16m with the scaled crystal (Rm 60 ohm, or 120 ohm for the lossy rows), started below the AGOOD release level, 20 us | swing_mv, idd_ua, the current of the transconductor (idd_core_ua), of the rest of the core cell (idd_regulator_ua), of the bias and of the squarer, duty_pct, rise_ns, fall_ns, ripple_pct, xo_margin_mv at the end and xo_margin_growth_mv over the run, agood_ok |
 | no_crystal | xo16m and clkready, motional arm removed, C0 kept (or 0, pins open, for the open-pin rows), EN rising, 30 us | agood_peak_pct and clk_peak_pct, the largest excursion in percent of the supply, printed only with BGOOD high at the end, and idd_ua and idd_squarer_ua, the supply current and the squarer's share from 25 to 30 us |
 | off | four copies of xo16m with the scaled crystal, started near their steady swing, EN falling at 0, 1/4, 1/2 and 3/4 of a CLKSQ period after 6 us | clksq_max_pct and agood_max_pct, the peaks from 2 to 20 us after the fall in percent of the supply, and idd_off_ua 20 us after it, each the worst of the four phases |
 | gate_loop | command bench: xo16m with no crystal at start-up bias, the gate-bias loop broken at the follower's gate by a large inductor and capacitor, AC loop gain, with C0 = 0 and with C0 = 2 pF | pm_c0_0_deg, pm_c0_2p_deg, their unity-gain frequencies and DC gains, and pm_deg, the lesser margin |
 | negres_core | extracted xo_core with C1, C2, C0 and the beta-multiplier's schematic (signoff/xo_core.toml) | rneg_ohm |
-| jitter | xo16m with the scaled crystal for 15 us, then the squarer and beta_multiplier fed at the real crystal's frequency and at the lower of 300 mV and the regulated swing, through the XO node's impedance | fxo_mhz, swing_mv, jitter_ps (an estimate from .noise with the bias's noise in it) |
+| jitter | xo16m with the scaled crystal for 10 us, then the squarer and beta_multiplier fed at the real crystal's frequency and at the lower of 300 mV and the regulated swing, through the XO node's impedance | fxo_mhz, swing_mv, jitter_ps (an estimate from .noise with the bias's noise in it) |
 | bias_start | beta_multiplier with the core's devices on IREF and the squarer on IBSQ, supply ramps of 1 us and 1 ms | start_us, iref_ua, ibsq_ua, bgood_iref_pct (IREF in percent of its final value when BGOOD first passes half the supply) and bgood_low_us (how long BGOOD stays low with VDD above 1 V), each the worse of the two ramps |
 | squarer_start | squarer and beta_multiplier from power-up | settle_us, duty_pct, rise_ns, fall_ns |
 | squarer_swing | squarer and beta_multiplier fed a sine of 200 and of 500 mV peak at XO, and a copy fed none | duty_200_pct, duty_500_pct, their edges and currents, idd_noswing_ua and noswing_ratio (the no-swing current over the lesser running current) |
