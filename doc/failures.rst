@@ -148,7 +148,16 @@ Replica limited by its tails
    A stage limited by its tails with strong triode heads had 39 to 41% duty at ss_cold, because the replica's trip point differed from the stage's under swing.
 
 Heads in triode at ss_cold
-   With 4 um heads the first stage ran out of headroom at ss_cold, so its current fell under what IBSQ sets (7.1 uA running against 15.1 uA at ff_hot, more than the 2:1 band). The head units are 8 um wide, which lowers their saturation voltage at the same current.
+   At ss_cold the first stage's inputs need about 0.85 V (PMOS) and 0.65 V (NMOS) at the trip point, both under their thresholds, so the heads kept 70 to 80 mV against a saturation voltage of 106 mV and carried 0.37 to 0.39 uA of their 0.47 uA. The squarer drew 7.12 uA at ss_cold against 15.20 uA at ff_hot in ``steady``, more than the 2:1 band. Head units twice as wide gave 7.26 to 15.31 uA and were not kept, because their saturation voltage falls little at this inversion level. The NMOS inputs are now nfet_01v8_lvt, which frees about 90 mV, and the heads carry 0.42 uA running and 0.46 uA with no swing.
+
+Second stage and buffer on at ff_hot
+   At ff_hot out1's high level is the first stage's head node, about 0.57 V under VDD, which left the second stage's short PMOS inputs on at 0.5 uA each while out1 was high. The second stage drew 2.2 uA, its head node sat 0.13 V under VDD, and the buffer's PMOS (L = 0.15 um) leaked 1.2 uA while out2 was high. The squarer drew 16.4 uA at 200 mV in ``squarer_swing`` at ff_hot. The second stage's PMOS inputs are now 0.5 um long and the buffer's PMOS is 0.18 um long, which gave 13.9 uA there.
+
+A first stage of four heads
+   Four heads in the first stage and two in the replica brought the current to 6.55 uA at ss_cold and 11.54 uA at ff_hot at 200 mV, but the duty cycle fell to 45.4% at ss_cold. At the lower trip-point current out1 rose about 2.6 ns later after the input's crossing than it fell, against 1.2 ns with six heads (300 mV, ss_cold). The first stage keeps six heads.
+
+Slow settling with the low-threshold inputs
+   With the NMOS inputs on nfet_01v8_lvt the input settled in 19.9 us at ss_cold. After BGOOD rose, the single reference unit pulled the head gates down from VDD at 0.48 uA for about 6 us, and then the heads charged the 10 pF head node for about 5 us more. The head mirror now has two reference units and two diode units, at the cost of half of IBSQ, and the first stage's head node 4.8 pF, which gave 15.3 us.
 
 Drawn core
 ----------

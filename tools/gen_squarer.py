@@ -4,6 +4,7 @@
 import sys
 
 NFET = "sky130_fd_pr__nfet_01v8"
+NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 POLY = "sky130_fd_pr__res_high_po"
@@ -13,7 +14,8 @@ UNITS = {
     "head": (PFET, 4, 4),
     "tail": (NFET, 2, 4),
     "inp": (PFET, 1.2, 0.18),
-    "inn": (NFET, 1, 1),
+    "inp_long": (PFET, 1.2, 0.5),
+    "inn": (NFET_LVT, 1, 1),
     "capn": (NFET, 10, 10),
     "capp": (PFET, 10, 10),
 }
@@ -22,13 +24,14 @@ REASONS = {
     "head": "half of IBSQ, saturated, so the stage's current is three times IBSQ",
     "tail": "half of IBSQ, ten of them to the heads' six, so the tails sit in triode near VSS",
     "inp": "short, gain near 30 at the trip point",
-    "inn": "long, 1 um2 each against flicker noise",
-    "capn": "0.8 pF inverted channel, holds the head node to the rail at 16 MHz",
+    "inp_long": "long, so that out1's high level below the rail turns it off at ff_hot",
+    "inn": "low threshold, so that the heads stay saturated at ss_cold, and 1 um2 each against flicker noise",
+    "capn": "0.8 pF inverted channel, holds the head node at 16 MHz",
     "capp": "0.8 pF inverted channel, holds the tail node to the rail at 16 MHz",
 }
 
 # unit counts of the first stage, its replica and the second stage
-STAGE = {"head": 6, "tail": 10, "inp": 10, "inn": 10, "capn": 12, "capp": 12}
+STAGE = {"head": 6, "tail": 10, "inp": 10, "inn": 10, "capn": 6, "capp": 12}
 REPLICA = {"head": 3, "tail": 5, "inp": 5, "inn": 5, "capn": 0, "capp": 0}
 SECOND = {"head": 3, "tail": 0, "inp": 2, "inn": 2, "capn": 4, "capp": 0}
 
@@ -59,13 +62,13 @@ def units(prefix, kind, count, drain, gate, source, reason=None):
             for index in range(count)]
 
 
-def limited_inverter(prefix, counts, output, input_node, reasons):
+def limited_inverter(prefix, counts, output, input_node, reasons, pmos="inp"):
     heads = f"hs{prefix}"
     tails = f"ts{prefix}" if counts["tail"] else "VSS"
     return [
         *units(prefix, "head", counts["head"], heads, "pbf", "VDD", reasons.get("head")),
         *units(prefix, "tail", counts["tail"], tails, "nbf", "VSS", reasons.get("tail")),
-        *units(prefix, "inp", counts["inp"], output, input_node, heads, reasons.get("inp")),
+        *units(prefix, pmos, counts["inp"], output, input_node, heads, reasons.get(pmos)),
         *units(prefix, "inn", counts["inn"], output, input_node, tails, reasons.get("inn")),
         *units(prefix, "capn", counts["capn"], "VSS", heads, "VSS", reasons.get("capn")),
         *units(prefix, "capp", counts["capp"], "VDD", tails, "VDD", reasons.get("capp")),
@@ -90,8 +93,8 @@ def netlist():
         "* bias, each unit at half of IBSQ",
         *units("bias", "tail", 2, "IBSQ", "IBSQ", "VSS", "the tail gate voltage"),
         "* the head mirror takes the filtered tail gate, so that noise of IBSQ moves heads and tails together",
-        *units("pref", "tail", 1, "pb", "nbf", "VSS", "into the pmos diode"),
-        *units("pdio", "head", 1, "pb", "pb", "VDD", "the head gate voltage"),
+        *units("pref", "tail", 2, "pb", "nbf", "VSS", "into the pmos diode, two units to slew the head gates at the enable"),
+        *units("pdio", "head", 2, "pb", "pb", "VDD", "the head gate voltage"),
         "",
         "* head and tail gates filtered at 1.6 MHz, so that the mirror noise stays off the stage",
         f"XRpf pb pbf VSS {POLY} w=0.35 l=100 $ 100 kohm",
@@ -102,7 +105,8 @@ def netlist():
         "* first stage",
         "* its six heads set the current, and with no swing it draws the same as running. the tails are",
         "* stronger, so the headroom that the corner leaves falls on the heads and out1 reaches VSS, which",
-        "* turns the second stage's nmos fully off",
+        "* turns the second stage's nmos fully off. the head node starts from VSS at the enable, and its",
+        "* 4.8 pF lets the heads charge it within about 3 us at ss_cold",
         *limited_inverter("1", STAGE, "out1", "in", REASONS),
         "",
         "* replica with its input on its output, half of the first stage",
@@ -111,12 +115,14 @@ def netlist():
         "* second stage, without tails",
         "* with no swing out1 sits at the first stage's trip point, where the pair's nmos is on, so out2",
         "* rests low on its three head units and the buffer draws nothing. three units and 3.2 pF on the",
-        "* head node keep out2's rise sharp at ff_hot, where out1's high level is the head node's",
-        *limited_inverter("2", SECOND, "out2", "out1", {}),
+        "* head node keep out2's rise sharp at ff_hot, where out1's high level is the head node's, some",
+        "* 0.6 V under VDD. the long pmos inputs are off there, so neither this stage nor the buffer",
+        "* conducts while out1 is high",
+        *limited_inverter("2", SECOND, "out2", "out1", {"inp_long": REASONS["inp_long"]}, pmos="inp_long"),
         "",
         "* output buffer",
         mos("XMn3", "CLKSQ", "out2", "VSS", NFET, 2, 0.15, 2, "about 0.2 ns fall into 100 fF at ss_cold"),
-        mos("XMp3", "CLKSQ", "out2", "VDD", PFET, 5, 0.15, 2, "about 0.3 ns rise at ss_cold"),
+        mos("XMp3", "CLKSQ", "out2", "VDD", PFET, 6, 0.18, 2, "about 0.35 ns rise at ss_cold, l = 0.18 against leakage at ff_hot"),
         "",
         "* enable, clamps and bias cut",
         "* with BGOOD low every node is driven whatever the phase at which the clock stopped. rep, in, out1",
