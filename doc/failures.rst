@@ -148,7 +148,7 @@ Replica limited by its tails
    A stage limited by its tails with strong triode heads had 39 to 41% duty at ss_cold, because the replica's trip point differed from the stage's under swing.
 
 Heads in triode at ss_cold
-   At ss_cold the first stage's inputs need about 0.85 V (PMOS) and 0.65 V (NMOS) at the trip point, both under their thresholds, so the heads kept 70 to 80 mV against a saturation voltage of 106 mV and carried 0.37 to 0.39 uA of their 0.47 uA. The squarer drew 7.12 uA at ss_cold against 15.20 uA at ff_hot in ``steady``, more than the 2:1 band. Head units twice as wide gave 7.26 to 15.31 uA and were not kept, because their saturation voltage falls little at this inversion level. The NMOS inputs are now nfet_01v8_lvt, which frees about 90 mV, and the heads carry 0.42 uA running and 0.46 uA with no swing.
+   At ss_cold the first stage's inputs need about 0.85 V (PMOS) and 0.65 V (NMOS) at the trip point, both under their thresholds, so the heads kept 70 to 80 mV against a saturation voltage of 106 mV and carried 0.37 to 0.39 uA of their 0.47 uA. The squarer drew 7.12 uA at ss_cold against 15.20 uA at ff_hot in ``steady``, more than the 2:1 band. Head units twice as wide gave 7.26 to 15.31 uA and were not kept, because their saturation voltage falls little at this inversion level. The NMOS inputs are now nfet_01v8_lvt, which frees about 90 mV, and the heads carry 0.43 uA running at 300 mV and 0.46 uA with no swing.
 
 Second stage and buffer on at ff_hot
    At ff_hot out1's high level is the first stage's head node, about 0.57 V under VDD, which left the second stage's short PMOS inputs on at 0.5 uA each while out1 was high. The second stage drew 2.2 uA, its head node sat 0.13 V under VDD, and the buffer's PMOS (L = 0.15 um) leaked 1.2 uA while out2 was high. The squarer drew 16.4 uA at 200 mV in ``squarer_swing`` at ff_hot. The second stage's PMOS inputs are now 0.5 um long and the buffer's PMOS is 0.18 um long, which gave 13.9 uA there.
