@@ -70,7 +70,19 @@ AGOOD compared at mid-supply
    The copy of the detector and the threshold mirror saw the comparator node near mid-supply while the replica and the rest mirror saw VR, which moved their current ratio by about 6% either way over the corners and spread the static set level over 11 points. AGOOD is now decided where the comparator node crosses VR. The pair's output cannot fall below its tail node, about two thresholds under VDD, so a PMOS stage with a mirrored sink brings it to full swing ahead of the Schmitt trigger.
 
 Lossy crystal over mismatch with the pin capacitor
-   With the comparator at VR's level, AGOOD rose with a 120 ohm crystal at ss_cold in all 16 samples on the schematic and in 14 on the extracted core. With the 1 pF capacitor across the pins as well, the lossy crystal's swing there fell by about 14 mV and AGOOD rose in only 8 of 16 samples of the extracted core, in some of them after 12 to 22 us and in others not at all. A larger Ib with a threshold scaled with it, which makes the swing follow the crystal's loss less, held AGOOD in only 11 of 16 samples on the schematic, because the scaled threshold raised the set level to 80% of the swing at ss_cold. The row stands in the pending list.
+   With the comparator at VR's level, AGOOD rose with a 120 ohm crystal at ss_cold in all 16 samples on the schematic and in 14 on the extracted core. With the 1 pF capacitor across the pins as well, the lossy crystal's swing there fell by about 14 mV and AGOOD rose in only 8 of 16 samples of the extracted core, in some of them after 12 to 22 us and in others not at all. A larger Ib with a threshold scaled with it, which makes the swing follow the crystal's loss less, held AGOOD in only 11 of 16 samples on the schematic, because the scaled threshold raised the set level to 80% of the swing at ss_cold. With the comparator node held at VR in the lossy crystal's steady state, the copy's current lay only 101.6 nA, about 3%, above the set current on the extracted core, while the copy and the detector alone mismatch by several percent. Ib is now 27 fingers, the rest current 10 and the threshold 21 (22 with the hysteresis sink). The larger Ib lets the detector current fall less with the crystal's loss, and the larger rest current and threshold keep the static set level at 71 to 73% of the swing over the corners (extracted core). The held margin at ss_cold is 11.1% on the schematic. AGOOD now rises in all 16 samples of the extracted core, 5.4 to 12.0 us after the start, at swings of 221.6 to 253.6 mV.
+
+A larger Ib alone
+   Raising Ib from 20 to 28 fingers with the rest current and the threshold kept gave a held margin of 1.33 uA with a 120 ohm crystal at ss_cold, but the swing with 60 ohm rose from 271 to 339 mV there and the set level fell to 61.9% of it (schematic). The set level's amplitude follows the threshold over the rest current, not Ib. The rest current and the threshold now grow with Ib.
+
+Set level at the edge of its window
+   With Ib of 28 fingers, a rest current of 10 and 22 threshold fingers, the held margin at ss_cold was 14.4%, but the static set level was 70.5% of the swing at ff_hot and 71.7% at ss_cold (schematic). One threshold finger moves the set level by about 4.5 points and one Ib finger by about 2 points the other way, so the threshold and Ib are chosen together.
+
+A stiffer start-up share for the same margin
+   Ib of 32 fingers, a rest current of 12 and 26 threshold fingers gave a held margin of 14.3% at a set level of 71.9% at ss_cold (schematic), no more than Ib of 28 fingers with a rest current of 10 for about 1 uA more, and it was not kept.
+
+Model's start-up negative resistance at a larger start-up share
+   Ib of 30 fingers with a rest current of 10 and 22 threshold fingers held AGOOD with a 120 ohm crystal at ss_cold in all 16 samples of the extracted core, with a held margin of 16.1% and set levels of 71.3 to 72.6% at the extremes (schematic). With its start-up share of 20 fingers the transconductor drew 323 uA at start-up at ss_cold, with about 0.16 V across the source, and the model bench's start-up negative resistance read 11.9% above the transistors' there (extracted core), against 4.7% before. The share is now 17 fingers, which gives 8.6% on the schematic.
 
 Drain margin lost at the larger swing
    Centring the swing higher took the transconductor's drain 45 mV into triode at ff_hot in steady state. The follower is now a regular-threshold nfet_01v8 instead of the LVT device, which holds XO about 0.55 V above XI and restores 124 mV of margin at ff_hot.

@@ -341,25 +341,27 @@ via3 45.5 26.1
 # source array. Origin on the joining edge, y as in the pierce part.
 
 # finger patterns, row 0 then row 1, both read from the left. The second nmos row is the first
-# reversed, with one rest finger given to the hysteresis sink and one threshold finger left as a
+# reversed, with one threshold finger given to the hysteresis sink and one Ib finger left as a
 # dummy.
 set regulator_pmos_pattern {dummy detg det rep detg det rep detg detg det rep detg det rep detg dummy dummy detg rep det detg rep det dummy detg rep det detg rep det detg dummy}
-set regulator_nmos_pattern {dummy ref ib ith ir ref ib ith ref ib ith ref ib ir ith ref ib ref ib ith ir ref ib ith ref ib ith ref ib ir ith ref ib dummy dummy ib ref ith ir ib ref ith ib ref ith ib ref ihys ith ib ref ib ref dummy ir ib ref ith ib ref ith ib ref ir ith ib ref dummy}
+set regulator_nmos_pattern {dummy ib ith ref ir ib ith ref ib ith ref ib ir ith ib ref ib ith ref ib ir ith ib ref ith ib ref ir ib ith ref ib ith ib ref ith ir ib ref ith ib dummy dummy dummy ith ref ib ir ith ref ib ith ib ref ith ib ir ref ib ith ref ib ihys ir ib ref ith ib ref ib ith ir ib ref ith ib ref ith ib ir ref ith ib dummy}
 
 # capacitor columns, both rows alike
 set regulator_mim_pattern {dummy Ca Cc Ca Cc Ca dummy}
 
+# the right edge clears the nmos ring by 3.3 um
+set regulator_right [expr {7.3 + ([llength $regulator_nmos_pattern] / 4 - 1) * 5.14 + 6.6}]
+
 # pin stubs, level with the pierce part's on the joining edge
-set regulator_pins {
-    XI {metal2 0 25.95 0.5 26.25}
-    VSS {metal2 0 25.0 0.5 25.4}
-    IREF {metal1 0 28.765 0.5 28.995}
-    VDD {metal1 0 41.3 0.5 41.9}
-    P {metal3 0 44.05 0.5 44.55}
-    VBP {metal2 0 47.1 0.5 47.5}
-    EN {metal2 95.64 29.95 96.14 30.25}
-    AGOOD {metal2 95.64 32.05 96.14 32.35}
-}
+set regulator_pins [list \
+    XI {metal2 0 25.95 0.5 26.25} \
+    VSS {metal2 0 25.0 0.5 25.4} \
+    IREF {metal1 0 28.765 0.5 28.995} \
+    VDD {metal1 0 41.3 0.5 41.9} \
+    P {metal3 0 44.05 0.5 44.55} \
+    VBP {metal2 0 47.1 0.5 47.5} \
+    EN [list metal2 [expr {$regulator_right - 0.5}] 29.95 $regulator_right 30.25] \
+    AGOOD [list metal2 [expr {$regulator_right - 0.5}] 32.05 $regulator_right 32.35]]
 
 proc regulator_devices {} {
     device regulator_pmos_unit sky130_fd_pr__pfet_01v8 {w 5 l 0.5 nf 2 guard 0 topc 1 botc 0}
@@ -472,12 +474,13 @@ proc regulator_array {unit pattern members gate source slots extents x0 y0 gap g
 
 proc regulator {} {
     global regulator_pmos_pattern regulator_nmos_pattern regulator_mim_pattern regulator_pins
+    global regulator_right
     regulator_devices
     load regulator
 
     # floor plan, in bands from the bottom: capacitor array; pmos array, resistors, trigger and
     # its filter; nmos mirror array; the vr, comparator and core bias capacitors
-    set right 96.14
+    set right $regulator_right
     set xm0 6.33
     set mpitch 13.0
     set ym {6.2 17.6}

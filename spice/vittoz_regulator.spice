@@ -7,13 +7,16 @@ XMoffref IREF ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.2
 XMoffbp VBP EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reference mirror, 0.25 uA per 2 um finger
-* Ib minus the detector's rest current is the start-up bias, and the larger it
-* is against the regulated core current, the less the swing follows the crystal's
-* loss. A larger share made the amplitude loop ring through the gate bias.
+* Ib minus the detector's rest current is the start-up bias. The larger Ib is
+* against the regulated core current, the less the detector current falls with
+* a lossy crystal, so the AGOOD copy stays clear of its threshold over mismatch.
+* The rest current and the threshold grow with Ib to hold the swing and the set
+* level. A start-up bias above 17 fingers put the model's start-up negative
+* resistance more than 10% off the transistors' at ss_cold.
 XMref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=40 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38 $ 20 fingers for 5 uA
-XMib P IREF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=40 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38 $ 5 uA, about 3.25 uA into the core diode at start-up after the detector's rest current
-XMir VR IREF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=14 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 1.75 uA detector rest current, the ratio to ib sets the swing
-XMith C IREF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=30 nf=15 ad=4.64 as=4.64 pd=36.64 ps=36.64 $ 3.75 uA release, 4 uA set with the hysteresis sink
+XMib P IREF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=54 nf=27 ad=8.12 as=8.12 pd=64.12 ps=64.12 $ 6.75 uA, 4.25 uA into the core diode at start-up after the detector's rest current
+XMir VR IREF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=20 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ 2.5 uA detector rest current, the ratio to ib sets the swing
+XMith C IREF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=42 nf=21 ad=6.38 as=6.38 pd=50.38 ps=50.38 $ 5.25 uA release, 5.5 uA set with the hysteresis sink
 XMihys H IREF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.25 uA more while agood is low
 
 * core bias
@@ -43,9 +46,9 @@ XMdet P G VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=8 ad=5.8 as=7.25 pd=42.3
 * The copy and the threshold mirror meet at c, and agood is decided where c
 * crosses vr, so that they see the drain voltages of the replica and the rest
 * mirror, which set the detector's own current. With c held at vr the static
-* set and release levels, in percent of the final swing, are 72.8 and 67.6 at
-* tt, 73.9 and 68.5 at ss_hot, 74.4 and 69.0 at ss_cold, 72.3 and 66.4 at
-* ff_cold, and 72.2 and 66.5 at ff_hot (schematic).
+* set and release levels, in percent of the final swing, are 71.8 and 67.8 at
+* tt, 73.3 and 69.2 at ss_hot, 73.1 and 69.6 at ss_cold, 71.6 and 66.6 at
+* ff_cold, and 71.1 and 66.7 at ff_hot (extracted core).
 XMdetg C G VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=55 nf=11 ad=8.7 as=8.7 pd=63.48 ps=63.48 $ 11/8 of the detector, which places the set level between whole mirror fingers
 XMhsw C N1 H VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCcmp C VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ comparator filter
