@@ -85,7 +85,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - R3-1
      - The AGOOD set level was a fixed 2.5 uA between the detector's rest current (up to 2.25 uA) and its regulated current (about 3 uA at ss_cold), so AGOOD rose at 94.4% of the swing at ss_cold and a crystal of twice the motional resistance could leave it low.
      - Serious
-     - Ib is raised to 20 fingers and the detector's rest current lowered to 7, so the regulated detector current stands further above the rest current. The set level was 13 mirror fingers against a copy of 11/8 of the detector (15 since R4-1, compared at VR's level since R6-2), a fixed share of the Ib from which the regulated current is drawn, with 25% margin to the rest current. It does not follow the regulated current exactly, because every current of the regulator is a function of Ib and the detector current alone. Three attempts to follow it more closely are in the failure notes.
+     - Ib is raised to 20 fingers and the detector's rest current lowered to 7, so the regulated detector current stands further above the rest current (27 and 10 since R6-2). The set level was 13 mirror fingers against a copy of 11/8 of the detector (15 since R4-1, 21 and compared at VR's level since R6-2), a fixed share of the Ib from which the regulated current is drawn, with 25% margin to the rest current. It does not follow the regulated current exactly, because every current of the regulator is a function of Ib and the detector current alone. Three attempts to follow it more closely are in the failure notes.
      - ``startup`` on the extracted core at the five corners (AGOOD at 79.4% at ff_hot to 91.1% at ss_cold) and at ss_cold over 8 mismatch samples (89.8 to 92.5%), run outside CI and listed in the start-up and crystal range notes (Start-up and crystal range of the drawn core). The project rows ``agood_lossy`` (twice Rm, every corner) and ``no_crystal_agood`` with ``no_crystal_clk`` (every corner and 16 samples).
    * - R3-2
      - The swing followed the crystal's loss, and fell below 200 mV at ss_cold with twice the motional resistance.
@@ -165,13 +165,13 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - R6-2
      - AGOOD's static set level spread over 11 points of the final swing (67.1 to 78.2%), and with a 120 ohm crystal at ss_cold the swing settled within the comparator's mismatch of it, so AGOOD stayed low in 2 of 16 samples.
      - Serious
-     - The copy of the detector and the threshold mirror still meet at node C, but AGOOD is decided where C crosses VR, by a small NMOS pair against VR with a mirror load and a PMOS gain stage, both biased from IREF, ahead of the Schmitt trigger. Both current pairs then see the replica's drain level at the decision, and the static set level lies within about 2 to 4 points over the corners. The model bench holds C at VR through a follower that draws nothing from VR.
-     - The project rows ``agood_static`` (70 to 95%) at every corner and ``agood_lossy_mismatch`` (120 ohm at ss_cold over 16 samples). The second is not met. It stands in the pending list with its figures and attempts, because the 1 pF capacitor of R6-1 lowers the lossy crystal's swing at ss_cold to within the set level's mismatch.
+     - The copy of the detector and the threshold mirror still meet at node C, but AGOOD is decided where C crosses VR, by a small NMOS pair against VR with a mirror load and a PMOS gain stage, both biased from IREF, ahead of the Schmitt trigger. Both current pairs then see the replica's drain level at the decision, and the static set level lies within about 2 to 4 points over the corners. The model bench holds C at VR through a follower that draws nothing from VR. The 1 pF capacitor of R6-1 then lowered the lossy crystal's swing at ss_cold into the set level's mismatch (8 of 16 samples held). Ib is now 27 fingers, with the rest current at 10 and the threshold at 21 fingers, so the detector's current falls less with a lossy crystal while the set level stays at 71 to 73% of the swing.
+     - The project rows ``agood_static`` (70 to 95%) at every corner and ``agood_lossy_mismatch`` (120 ohm at ss_cold over 16 samples), in the CI run named in the README.
    * - R6-3
      - The squarer's current was set by its triode heads and tails rather than by IBSQ, 8.6 to 68.1 uA running over the corners, and more with no swing than running (53.3 against 29.0 uA at tt).
      - Serious
-     - The first stage's six head units are saturated mirrors of IBSQ and set its current at three times IBSQ with or without swing. Its ten tail units are stronger and sit in triode near VSS. About 10 pF of MOS capacitance on each source node keeps the sources low-impedance at 16 MHz, and 500 kohm from the stage's output to its input holds the output near the trip point below the coupling corner, which without it integrated the sources' noise (13 ps at tt). The head mirror's gate is the filtered tail gate, so that the noise of IBSQ moves heads and tails together. The second stage has three saturated head units and no tails.
-     - The project rows ``squarer_current`` (steady, 7 to 14 uA) and ``squarer_noswing`` (the no-swing current at most 1.25 times the lesser running current, ``squarer_swing``) at every corner, and ``jitter``, ``duty_200``, ``duty_500`` and ``squarer_start``.
+     - The first stage's six head units are saturated mirrors of IBSQ and set its current at three times IBSQ with or without swing. Its ten tail units are stronger and sit in triode near VSS. About 10 pF of MOS capacitance on each source node keeps the sources low-impedance at 16 MHz, and 500 kohm from the stage's output to its input holds the output near the trip point below the coupling corner, which without it integrated the sources' noise (13 ps at tt). The head mirror's gate is the filtered tail gate, so that the noise of IBSQ moves heads and tails together. The second stage has three saturated head units and no tails. At ss_cold the inputs needed so much of the supply at the trip point that the heads left saturation and the current fell below what IBSQ sets (7.1 against 15.2 uA at ff_hot), and at ff_hot the second stage and the buffer conducted while their inputs were high. The NMOS inputs are now low-threshold devices, the second stage's PMOS inputs are 0.5 um long and the buffer's PMOS 0.18 um, and the head mirror has two reference units, which also brought the settling at ss_cold from 19.4 to 15.3 us.
+     - The project rows ``squarer_current`` (steady, 7.7 to 15.4 uA) and ``squarer_noswing`` (the no-swing current at most 1.25 times the lesser running current, ``squarer_swing``) at every corner, and ``jitter``, ``duty_200``, ``duty_500`` and ``squarer_start``.
    * - R6-4
      - The power-ramp bench could not see a BGOOD that rises early, because the qualifier's co-simulation starts its flops cleared, and no row held ``bgood_iref_pct``.
      - Moderate

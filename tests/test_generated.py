@@ -31,9 +31,9 @@ def copy_netlists(folder, change=None):
 
 def test_regulator_input_follows_the_netlist(tmp_path):
     # one threshold finger more in the regulator reaches the load, and the sink's drain stays off iref
-    text = gen_regulator_input.netlist(copy_netlists(tmp_path, ("vittoz_regulator.spice", "W=30 nf=15", "W=32 nf=16")))
+    text = gen_regulator_input.netlist(copy_netlists(tmp_path, ("vittoz_regulator.spice", "W=42 nf=21", "W=44 nf=22")))
     threshold = [line for line in text.splitlines() if line.startswith("xmith ")]
-    assert threshold and threshold[0].split()[1:5] == ["drains", "iref", "vss", "vss"] and "nf=16" in threshold[0]
+    assert threshold and threshold[0].split()[1:5] == ["drains", "iref", "vss", "vss"] and "nf=22" in threshold[0]
     diode = [line for line in text.splitlines() if line.startswith("xmref ")]
     assert diode[0].split()[1:3] == ["iref", "iref"]
     assert "cwire iref vss 20f" in text

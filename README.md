@@ -27,10 +27,10 @@ C1 and C2 are 16 pF each of `cap_mim_m3_1`, outside `xo_core`, which is the cell
 | Block | File | Function |
 |---|---|---|
 | pierce_core | spice/pierce_core.spice | NMOS transconductor (W 100 um, L 0.5 um) with a PMOS source of 100 fingers, a gate bias resistor fed from a low-current regular-threshold follower of XO, so that the drain stays saturated at the conduction peak, and 1 pF of MIM across XI and XO, which keeps the gate-bias loop stable with no crystal |
-| vittoz_regulator | spice/vittoz_regulator.spice | Mirrors IREF into the start-up bias (20 fingers, less a detector rest current of 7), detects the XI amplitude with a PMOS through an attenuator of unit MIMs (4 to XI, 6 to VDD), steals bias from the core source as the amplitude grows, and raises AGOOD when a copy of 11/8 of the detector passes 15 mirror fingers (16 with the hysteresis sink). The decision is made where their common node crosses VR, by a small NMOS pair against VR and a PMOS gain stage, ahead of a Schmitt trigger whose feedback moves only its falling trip |
+| vittoz_regulator | spice/vittoz_regulator.spice | Mirrors IREF into the start-up bias (27 fingers, less a detector rest current of 10), detects the XI amplitude with a PMOS through an attenuator of unit MIMs (4 to XI, 6 to VDD), steals bias from the core source as the amplitude grows, and raises AGOOD when a copy of 11/8 of the detector passes 21 mirror fingers (22 with the hysteresis sink). The decision is made where their common node crosses VR, by a small NMOS pair against VR and a PMOS gain stage, ahead of a Schmitt trigger whose feedback moves only its falling trip |
 | xo_core | spice/xo_core.spice, layout/xo_core.tcl | pierce_core and vittoz_regulator, drawn in Magic |
 | beta_multiplier | spice/beta_multiplier.spice | Constant-gm reference (K = 4, L = 2 um, res_high_po) at 1.25 uA with a static start-up branch, EN, IREF of about 5 uA and IBSQ of about 1.25 uA from four mirror units and one, and BGOOD through a Schmitt trigger, high only with EN high, the reference current established and the supply above about 1.05 to 1.24 V |
-| squarer | spice/squarer.spice, tools/gen_squarer.py | 4 pF coupling from XO, a first inverter whose six saturated head units set its current at three times IBSQ, with stronger tails in triode, about 10 pF of MOS capacitance on each source node and 500 kohm from its output to its input, its input biased through 250 kohm from a replica of half of itself, a second inverter of three head units without tails, and a buffer into 100 fF. BGOOD low drives every node, so CLKSQ rests low |
+| squarer | spice/squarer.spice, tools/gen_squarer.py | 4 pF coupling from XO, a first inverter whose six saturated head units set its current at three times IBSQ, with stronger tails in triode and low-threshold NMOS inputs, about 10 pF of MOS capacitance on each source node and 500 kohm from its output to its input, its input biased through 250 kohm from a replica of half of itself, a second inverter of three head units without tails and with long PMOS inputs, and a buffer into 100 fF. BGOOD low drives every node, so CLKSQ rests low |
 | xo16m | spice/xo16m.spice | The top: xo_core, C1, C2, beta_multiplier and squarer |
 | clkready | rtl/clkready.sv | Reset synchroniser on BGOOD, AGOOD synchroniser, 1024-cycle count restarted by any drop of AGOOD, latch clock gate cleared by BGOOD, sticky READY |
 | xo16m_model | model/xo16m_model.sv | Real-number model of the start-up envelope, the amplitude, the supply current and the clock, with clkready inside, for Icarus |
