@@ -186,7 +186,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - CI took 59.5 minutes on 8 cores, which leaves no room for the blocks still to be drawn.
      - Moderate
      - The start-up and power-ramp runs end 4 us after READY instead of at a fixed 120 and 140 us, at 1 ns steps, and the supply bench runs 12 us at a 0.5 ns step, which its swing alone needs, and fails when the swing has not settled. The benches that read clock edges set trtol to 1, so the solver's own steps close in on the edges and the cap on the step can be 0.2 to 0.5 ns instead of 50 ps. At tt, ``steady`` read rise and fall of 0.246 and 0.187 ns this way against 0.239 and 0.178 ns at 50 ps steps. ``steady`` runs 20 us instead of 25, ``jitter`` reads the regulated swing after 10 us instead of 15, and the model bench's quasi-static runs step up to 1 ns. ``make test`` prints the minutes of each bench at its end.
-     - The time of the CI run named in the README.
+     - The CI run named in the README: 37.3 minutes on 8 cores, with three simulations of other work sharing the cores for most of its first 30 minutes. Its bench table gave 257 minutes of runs, against 440 on d5f14f5.
    * - R6-7
      - ``make sim CORNER=ss TEMP=-20 VDD=1.62`` stopped on a fresh clone, because make exported TEMP to iverilog, which took it as its folder for temporary files.
      - Serious
