@@ -45,7 +45,7 @@ The netlists are written by hand, with the reason for each size beside its devic
 | VDD, VSS | supply | 1.62 to 1.98 V, ground |
 | EN | input | Enable, active high. Low turns every bias off, clamps CLKSQ low and holds the qualifier in reset |
 | CLKSQ | output | Squarer output, ungated, 100 fF |
-| AGOOD | output | Amplitude good |
+| AGOOD | output | Amplitude good, valid once EN has risen with the supply up. With EN tied high it is also high, without oscillation, during a supply ramp and for a short time after it, and on slow ramps after BGOOD rises while the supply is below its range |
 | BGOOD | output | Bias good, the qualifier's asynchronous reset |
 | CLK | output | Qualified clock, low until READY |
 | READY | output | Set after 1024 CLKSQ cycles with AGOOD high, cleared only by BGOOD low |
