@@ -131,7 +131,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - ``jitter`` drove XO at the scaled crystal's 16.39 MHz and at 300 mV at every corner, while the real crystal runs at 16.00 MHz and ss_cold regulates to about 281 mV, so the estimate read about 8% low there.
      - Serious
      - The bench first runs xo16m with its scaled crystal for 15 us and reads the regulated swing at XI and the frequency. From the pulling of the scaled crystal it finds C0 + CL and takes the real crystal's frequency, f0 sqrt(1 + Cm / (C0 + CL)), about 16.00 MHz, and it drives XO at the lower of 300 mV and that swing. It prints no figure if the swing has not settled to 1% or the XO drive misses by more than 2%. The old squarer gave 9.72 ps at ss_cold on this bench. The margin was won back in the squarer: the coupling capacitor is 4 pF (kT/C noise power halved, 0.4 pF more on XO) with 250 kohm, and the replica that biases the input is two fifths of the first stage (its flicker noise halved, about 5 uA more at ff_cold and 1.8 V).
-     - The row ``jitter`` at every corner, with ``fxo_mhz`` and ``swing_mv`` printed beside ``jitter_ps``. In the whole sign-off run named in the README the estimate is 6.00 to 8.48 ps (ss_cold, at its regulated 281 mV), within the 10% margin.
+     - The row ``jitter`` at every corner, with ``fxo_mhz`` and ``swing_mv`` printed beside ``jitter_ps``. In the CI run named in the README the estimate is 3.92 (ff_cold) to 4.66 ps (ss_hot), with ss_cold driven at its regulated 271 mV.
    * - R4-3
      - With EN low the squarer's second stage floated, so the off current depended on the clock's phase when EN fell (14 nA to 2.4 uA at tt, up to 121 uA at ff_hot).
      - Serious
@@ -186,7 +186,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - CI took 59.5 minutes on 8 cores, which leaves no room for the blocks still to be drawn.
      - Moderate
      - The start-up and power-ramp runs end 4 us after READY instead of at a fixed 120 and 140 us, at 1 ns steps, and the supply bench runs 12 us at a 0.5 ns step, which its swing alone needs, and fails when the swing has not settled. The benches that read clock edges set trtol to 1, so the solver's own steps close in on the edges and the cap on the step can be 0.2 to 0.5 ns instead of 50 ps. At tt, ``steady`` read rise and fall of 0.246 and 0.187 ns this way against 0.239 and 0.178 ns at 50 ps steps. ``steady`` runs 20 us instead of 25, ``jitter`` reads the regulated swing after 10 us instead of 15, and the model bench's quasi-static runs step up to 1 ns. ``make test`` prints the minutes of each bench at its end.
-     - The CI run named in the README: 37.3 minutes on 8 cores, with three simulations of other work sharing the cores for most of its first 30 minutes. Its bench table gave 257 minutes of runs, against 440 on d5f14f5.
+     - The CI run named in the README: 37.4 minutes on 8 cores, alone on the machine. Its bench table gave 255 minutes of runs, against 440 on d5f14f5.
    * - R6-7
      - ``make sim CORNER=ss TEMP=-20 VDD=1.62`` stopped on a fresh clone, because make exported TEMP to iverilog, which took it as its folder for temporary files.
      - Serious
