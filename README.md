@@ -159,7 +159,7 @@ The tests, which set up their Python environment on a fresh machine and end with
 
     make test
 
-On the clean clone of 130b551, after its CI run, `make layout lvs pex`, `make datasheet`, `make startup` and `make model` were each run as typed and ended with status 0. `make sim CORNER=ss TEMP=-20 VDD=1.62` runs in every CI run on a fresh copy of the project (`tests/test_make_sim.py`), with `BENCHES=negres`. With its default benches it was not run.
+On the clean clone of 130b551, after its CI run, `make layout lvs pex`, `make datasheet`, `make startup` and `make model` were each run as typed and ended with status 0. `make sim CORNER=ss TEMP=-20 VDD=1.62` runs in every CI run on a fresh copy of the project (`tests/test_make_sim.py`), with `BENCHES=negres`. On the same clone it was also run as typed, with its default benches, and ended with status 0 after 3.4 minutes.
 
 Other targets: `make sim CORNER=ss TEMP=-20 VDD=1.62` runs the block benches at that process and condition. `make layout` draws the core into build/layout/xo_core.gds and its LEF, `make lvs` runs the sign-off LVS of the drawn core and `make pex` writes Magic's extracted netlist to build/extracted/xo_core.spice and the merged one that the whole-circuit rows simulate to build/layout/xo_core_extracted.spice. `make model` runs the model bench at tt into build/model, `make logic` the qualifier's reset test and self-checking bench in Icarus, and `make flow` the OpenROAD flow of the qualifier. `make datasheet` writes doc/datasheet.rst and its curves from a whole sign-off run (made first when build/signoff holds none) and from sweeps of `steady` over supply and temperature.
 
